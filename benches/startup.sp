@@ -1,0 +1,100 @@
+* startup: bias settling after a 1 us supply ramp, and from the dead state
+.include benches/fixtures.sp
+.include spice/lasmira.sp
+
+* dead = 0: vdd ramps from 0; dead = 1: vdd is there from t = 0 and the core starts
+* from the zero-current state set by the .ic line
+.param hl=1 dead=0 tramp=1u tstop_ramp=4u tstop_dead=3u tmax=2n
+.csparam tramp={tramp}
+.csparam tstop_ramp={tstop_ramp}
+.csparam tstop_dead={tstop_dead}
+.csparam tmax={tmax}
+vdd vdd 0 dc {vdd} pwl(0 {dead*vdd} {tramp} {vdd})
+* the mode pin is driven from the same supply, so it ramps with it
+vmode mode 0 dc {hl*vdd} pwl(0 {dead*hl*vdd} {tramp} {hl*vdd})
+vep ep 0 0
+ven en 0 0
+xrf rfp rfn ep en rf_port
+xlo lop lon lo_port alo=0
+xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xbb ifp ifn bb_load
+
+* forced start: the op is taken at the loop's working point
+.nodeset v(xdut.xbias.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3 v(xdut.xbias.xcore.start)=0
+* zero-current state; with dead = 0 these are the nodes' values at vdd = 0 anyway
+.ic v(xdut.xbias.gate_n)=0 v(xdut.xbias.cascode_n)=0 v(xdut.xbias.gate_p)={dead*vdd} v(xdut.xbias.cascode_p)={dead*vdd} v(xdut.xbias.xcore.start)=0
+
+.control
+save v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+op
+let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+* kept in the const plot, which both transients see
+setplot const
+let iref_forced = op1.iref
+let settle_ramp = 0
+setplot op1
+let iref_op_ua = iref*1e6
+echo "iref_op_ua = $&iref_op_ua"
+
+* supply ramp
+tran $&tmax $&tstop_ramp 0 $&tmax
+let tfrom = tramp
+let tlen = tstop_ramp
+  let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+  let common = (v(ifp) + v(ifn))/2
+  let last = length(time) - 1
+  * latest time at which any line is more than 1% from its value at the run's end
+  let tout = 0
+  foreach wave v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+    let final = $wave[last]
+    let outside = abs($wave - final) gt 0.01*abs(final)
+    let tline = vecmax(outside*time)
+    let tout = tout + (tline - tout)*(tline gt tout)
+  end
+  * a dead, stuck or unreleased bias gets the run's length
+  let started = abs(iref[last]/iref_forced - 1) lt 0.05
+  let released = abs(istart[last]) lt 0.01*abs(iref[last])
+  let valid = started*released
+  let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
+  let settle_us = settle*1e6
+  let iref_ua = iref[last]*1e6
+  let istart_ua = istart[last]*1e6
+echo "settle_ramp_us = $&settle_us"
+echo "iref_ramp_ua = $&iref_ua"
+echo "istart_ramp_ua = $&istart_ua"
+let settle_ramp = settle_us
+
+* dead start
+alterparam dead=1
+reset
+tran $&tmax $&tstop_dead 0 $&tmax uic
+let tfrom = 0
+let tlen = tstop_dead
+  let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+  let common = (v(ifp) + v(ifn))/2
+  let last = length(time) - 1
+  * latest time at which any line is more than 1% from its value at the run's end
+  let tout = 0
+  foreach wave v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+    let final = $wave[last]
+    let outside = abs($wave - final) gt 0.01*abs(final)
+    let tline = vecmax(outside*time)
+    let tout = tout + (tline - tout)*(tline gt tout)
+  end
+  * a dead, stuck or unreleased bias gets the run's length
+  let started = abs(iref[last]/iref_forced - 1) lt 0.05
+  let released = abs(istart[last]) lt 0.01*abs(iref[last])
+  let valid = started*released
+  let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
+  let settle_us = settle*1e6
+  let iref_ua = iref[last]*1e6
+  let istart_ua = istart[last]*1e6
+echo "settle_dead_us = $&settle_us"
+echo "iref_dead_ua = $&iref_ua"
+echo "istart_dead_ua = $&istart_ua"
+let settle_us = settle_us + (settle_ramp - settle_us)*(settle_ramp gt settle_us)
+echo "settle_us = $&settle_us"
+.endc
+.end

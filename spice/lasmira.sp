@@ -1,0 +1,31 @@
+* lasmira: linearized double-balanced downconversion mixer, top level
+
+.subckt lasmira vdd vss rfp rfn lop lon ifp ifn mode
+
+xgm rfp rfn op on vg1 vg1h vg3 vg5h vbp vbph vdd vss lasmira_gm
+xlpkp op sp lasmira_lpk
+xlpkn on sn lasmira_lpk
+xquad sp sn gp gn ifp ifn vss lasmira_quad
+xlo lop lon gp gn vlo vss lasmira_lo_ac
+xload ifp ifn vdd vss lasmira_load
+xbias vdd vss vg1 vg3 vg5 vbp vlo lasmira_bias
+xmode mode vg1 vg5 vbp vg1h vg5h vbph vdd vss lasmira_mode
+
+* wire loads, estimated from the floorplan
+cw_op op vss 15f
+cw_on on vss 15f
+cw_sp sp vss 15f
+cw_sn sn vss 15f
+cw_gp gp vss 20f
+cw_gn gn vss 20f
+cw_ifp ifp vss 20f
+cw_ifn ifn vss 20f
+cw_vg1 vg1 vss 30f
+cw_vg1h vg1h vss 30f
+cw_vg3 vg3 vss 30f
+cw_vg5h vg5h vss 20f
+cw_vbp vbp vss 30f
+cw_vbph vbph vss 20f
+cw_vlo vlo vss 20f
+
+.ends lasmira

@@ -1,0 +1,268 @@
+#!/usr/bin/env tclsh
+# Tests of tools/imd.tcl on raw files written by the decks in tests/cases
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set build [file join $root build tests]
+set tool [file join $root tools imd.tcl]
+file mkdir $build
+
+# Known misses: one line each, case name then reason
+set misses [dict create]
+set listing [file join $root tests known_misses]
+if {[file exists $listing]} {
+    set channel [open $listing r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        dict set misses [lindex $line 0] [string trim [string range $line [string length [lindex $line 0]] end]]
+    }
+    close $channel
+}
+
+# Decks
+
+set written [dict create]
+
+proc raw {deck {format binary}} {
+    global cases build written
+    set name [expr {$format eq "ascii" ? "${deck}_ascii" : $deck}]
+    set path [file join $build $name.raw]
+    if {[dict exists $written $name]} {
+        return $path
+    }
+    file delete $path
+    set defines [list -D imd_raw=$path]
+    if {$format eq "ascii"} {
+        lappend defines -D filetype=ascii
+    }
+    set log [file join $build $name.log]
+    if {[catch {exec ngspice -b -n {*}$defines [file join $cases $deck.cir] > $log 2>@1}] ||
+            ![file exists $path]} {
+        error "deck $deck did not write its raw (see $log)"
+    }
+    dict set written $name 1
+    return $path
+}
+
+# Extractor runs
+
+proc imd {args} {
+    global tool
+    set status 0
+    try {
+        exec tclsh $tool {*}$args 2> [file join $::build imd.err]
+    } on ok {out} {
+    } trap CHILDSTATUS {out details} {
+        set status [lindex [dict get $details -errorcode] 2]
+    }
+    set channel [open [file join $::build imd.err] r]
+    set err [string trim [read $channel]]
+    close $channel
+    set values [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    return [list $status $values $err]
+}
+
+proc figure {result key} {
+    lassign $result status values err
+    if {$status != 0} {
+        error "extractor failed: $err"
+    }
+    if {![dict exists $values $key]} {
+        error "no $key printed"
+    }
+    return [dict get $values $key]
+}
+
+proc near {what got want tolerance} {
+    if {abs($got - $want) > $tolerance} {
+        error [format "%s %.4f, expected %.4f within %g" $what $got $want $tolerance]
+    }
+}
+
+proc fails {result pattern} {
+    lassign $result status values err
+    if {$status == 0} {
+        error "extractor passed, expected a failure"
+    }
+    if {[dict size $values]} {
+        error "failed run still printed [dict keys $values]"
+    }
+    if {[llength [split $err \n]] != 1} {
+        error "reason is not one line: $err"
+    }
+    if {![regexp -nocase $pattern $err]} {
+        error "reason \"$err\" does not match \"$pattern\""
+    }
+}
+
+proc db {ratio} {
+    return [expr {20 * log10($ratio)}]
+}
+
+# Analytic figures
+
+set pin -20.0
+set amp 0.1
+set a3 [expr {0.4 / 3}]
+set a2 0.02
+# a1 x + a3 x^3 on two equal tones: tone A + 9/4 a3 A^3, IM3 3/4 a3 A^3
+set tone3 [expr {$amp + 9.0 / 4 * $a3 * $amp ** 3}]
+set im3 [expr {3.0 / 4 * $a3 * $amp ** 3}]
+set iip3_cubic [expr {$pin + [db [expr {$tone3 / $im3}]] / 2}]
+# a2 x^2 puts a2 A^2 into the same 10 MHz bin, in phase with the IM3
+set iip3_uncancelled [expr {$pin + [db [expr {$tone3 / ($im3 + $a2 * $amp ** 2)}]] / 2}]
+# Tone 0.1 at 20 MHz beside a 1e-4 lower sideband: 60 dB down
+set iip3_sidebands [expr {$pin + [db [expr {0.1 / 1e-4}]] / 2}]
+# a1 x + 0.1 x^2 + 0.05 x^3 at 10 and 13 MHz
+set tone2 [expr {$amp + 9.0 / 4 * 0.05 * $amp ** 3}]
+set iip2_poly [expr {$pin + [db [expr {$tone2 / (0.1 * $amp ** 2)}]]}]
+
+set tones {-f1 20e6 -f2 30e6 -pin -20}
+
+# Cases
+
+set results [dict create]
+set passed 0
+set failed 0
+set missed 0
+
+proc case {name body} {
+    global misses passed failed missed
+    set listed [dict exists $misses $name]
+    if {[catch {uplevel #0 $body} reason]} {
+        incr failed
+        if {$listed} {
+            incr missed
+            puts "miss  $name: $reason (known: [dict get $misses $name])"
+        } else {
+            puts "FAIL  $name: $reason"
+        }
+    } else {
+        incr passed
+        puts "pass  $name[expr {$listed ? " (listed as a known miss)" : ""}]"
+    }
+}
+
+case cubic_iip3 {
+    set result [imd -order 3 -pos [raw poly3_pos] -neg [raw poly3_neg] -vector vout {*}$tones]
+    near iip3_dbm [figure $result iip3_dbm] $iip3_cubic 0.1
+    near p1_dbv [figure $result p1_dbv] [db [expr {$tone3 / sqrt(2)}]] 0.01
+    near p_im_dbv [figure $result p_im_dbv] [db [expr {$im3 / sqrt(2)}]] 0.01
+    dict set results cubic [figure $result iip3_dbm]
+}
+
+case cubic_ascii {
+    set result [imd -order 3 -pos [raw poly3_pos ascii] -neg [raw poly3_neg ascii] -vector vout \
+        {*}$tones]
+    near iip3_dbm [figure $result iip3_dbm] $iip3_cubic 0.1
+}
+
+case im2_in_im3_bin_cancelled {
+    set result [imd -order 3 -pos [raw poly23_pos] -neg [raw poly23_neg] -vector vout {*}$tones]
+    set value [figure $result iip3_dbm]
+    near iip3_dbm $value $iip3_cubic 0.1
+    if {[dict exists $results cubic]} {
+        near "iip3_dbm against cubic_iip3" $value [dict get $results cubic] 0.1
+    }
+}
+
+# A silent run as -neg leaves RAW1 / 2, which reads as RAW1 alone: no cancellation
+case im2_in_im3_bin_uncancelled {
+    set result [imd -order 3 -pos [raw poly23_pos] -neg [raw poly_quiet] -vector vout {*}$tones]
+    set value [figure $result iip3_dbm]
+    near iip3_dbm $value $iip3_uncancelled 0.1
+    if {abs($value - $iip3_cubic) < 1} {
+        error [format "uncancelled %.4f is within 1 dB of the cancelled %.4f" $value $iip3_cubic]
+    }
+}
+
+case tone_order {
+    set forward [figure [imd -order 3 -pos [raw sidebands_pos] -neg [raw sidebands_neg] \
+        -vector vout -f1 20e6 -f2 30e6 -pin -20] iip3_dbm]
+    set reverse [figure [imd -order 3 -pos [raw sidebands_pos] -neg [raw sidebands_neg] \
+        -vector vout -f1 30e6 -f2 20e6 -pin -20] iip3_dbm]
+    near "iip3_dbm, 20 then 30 MHz" $forward $iip3_sidebands 0.1
+    near "iip3_dbm, 30 then 20 MHz" $reverse $iip3_sidebands 0.1
+    near "iip3_dbm, both orders" $reverse $forward 0.001
+}
+
+case step_10ps_off_grid {
+    fails [imd -order 3 -pos [raw poly3_step10p] -neg [raw poly3_neg] -vector vout {*}$tones] \
+        off-grid
+}
+
+case adaptive_steps_off_grid {
+    fails [imd -order 3 -pos [raw adaptive] -neg [raw poly3_neg] -vector vout {*}$tones] off-grid
+}
+
+case truncated_binary {
+    set source [open [raw poly3_pos] rb]
+    set data [read $source]
+    close $source
+    set path [file join $build truncated.raw]
+    set target [open $path wb]
+    puts -nonewline $target [string range $data 0 end-1000]
+    close $target
+    fails [imd -order 3 -pos $path -neg [raw poly3_neg] -vector vout {*}$tones] truncated
+}
+
+case truncated_ascii {
+    set source [open [raw poly3_pos ascii] r]
+    set lines [split [read $source] \n]
+    close $source
+    set path [file join $build truncated_ascii.raw]
+    set target [open $path w]
+    puts $target [join [lrange $lines 0 end-40] \n]
+    close $target
+    fails [imd -order 3 -pos $path -neg [raw poly3_neg] -vector vout {*}$tones] truncated
+}
+
+case missing_raw {
+    fails [imd -order 3 -pos [file join $build absent.raw] -neg [raw poly3_neg] -vector vout \
+        {*}$tones] missing
+}
+
+case unparsable_raw {
+    set path [file join $build garbage.raw]
+    set target [open $path w]
+    puts $target "not a raw file"
+    close $target
+    fails [imd -order 3 -pos $path -neg [raw poly3_neg] -vector vout {*}$tones] unparsable
+}
+
+case missing_vector {
+    fails [imd -order 3 -pos [raw poly3_pos] -neg [raw poly3_neg] -vector vif {*}$tones] \
+        "vector vif missing"
+}
+
+case run_shorter_than_window {
+    fails [imd -order 3 -pos [raw poly3_pos] -neg [raw poly3_neg] -vector vout {*}$tones \
+        -window 1e-6] shorter
+}
+
+case window_not_whole_periods {
+    fails [imd -order 3 -pos [raw poly3_pos] -neg [raw poly3_neg] -vector vout {*}$tones \
+        -window 150e-9] "fft bin"
+}
+
+case iip2_single_run {
+    set result [imd -order 2 -pos [raw poly2_pos] -vector vout -f1 10e6 -f2 13e6 -pin -20]
+    near iip2_dbm [figure $result iip2_dbm] $iip2_poly 0.1
+}
+
+case iip2_inverted_pair {
+    set result [imd -order 2 -pos [raw poly2_pos] -neg [raw poly2_neg] -vector vout \
+        -f1 13e6 -f2 10e6 -pin -20]
+    near iip2_dbm [figure $result iip2_dbm] $iip2_poly 0.1
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > $missed}]

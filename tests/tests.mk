@@ -1,0 +1,6 @@
+# Extractor tests; further test fragments can add their own prerequisites to test
+.PHONY: test imd-test
+test: imd-test
+
+imd-test:
+	tclsh tests/run.tcl

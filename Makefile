@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := band cg iip3 s11 power startup loopgain headroom gmdc noise
 
-.PHONY: all sim check signoff clean
+.PHONY: all sim check signoff records clean
 
 # Nothing is built from source yet: the model and the drawn cells come later
 all:
@@ -28,3 +28,7 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# One-off runs that the plan review asks for, written to doc/records/
+records:
+	tclsh tools/records.tcl

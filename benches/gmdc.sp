@@ -19,8 +19,6 @@ ichn rfn 0 0
 vlop lop 0 0
 vlon lon 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
-* M5 off for the second sweep: a short from its gate line, open at first
-rkill5 xdut.vg5h 0 1e12
 
 .control
 op
@@ -49,7 +47,9 @@ let aip3 = sqrt(4/3/abs(c3/c1))
 let iip3_dc_dbm = 10*log10((2*aip3)^2/800/1e-3)
 echo "iip3_dc_dbm = $&iip3_dc_dbm"
 
-alter rkill5 = 1m
+* M5 off for the second sweep; its gate line stays, so the bias does not move
+alter @m.xdut.xgm.xm5p.msky130_fd_pr__nfet_01v8[m] = 1e-6
+alter @m.xdut.xgm.xm5n.msky130_fd_pr__nfet_01v8[m] = 1e-6
 dc vep $&hlow $&hhigh $&ha
 let i3 = i(l.xdut.xlpkp.lpk)
 let o1 = (i3[3] - i3[1])/2

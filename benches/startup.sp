@@ -21,8 +21,11 @@ xbb ifp ifn bb_load
 
 * forced start: the op is taken at the loop's working point
 .nodeset v(xdut.xbias.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3 v(xdut.xbias.xcore.start)=0
-* zero-current state; with dead = 0 these are the nodes' values at vdd = 0 anyway
+* zero-current state; with dead = 0 these are the nodes' values at vdd = 0 anyway.
+* vdd and mode need theirs too: under uic an unset source node starts at 0 and its
+* step to vdd kicks gate_p 1.4 V above the supply through the mirror's gate capacitance
 .ic v(xdut.xbias.gate_n)=0 v(xdut.xbias.cascode_n)=0 v(xdut.xbias.gate_p)={dead*vdd} v(xdut.xbias.cascode_p)={dead*vdd} v(xdut.xbias.xcore.start)=0
+.ic v(vdd)={dead*vdd} v(mode)={dead*hl*vdd}
 
 .control
 save v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
@@ -46,9 +49,10 @@ let tlen = tstop_ramp
   let last = length(time) - 1
   * latest time at which any line is more than 1% from its value at the run's end
   let tout = 0
-  foreach wave v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
-    let final = $wave[last]
-    let outside = abs($wave - final) gt 0.01*abs(final)
+  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+    let wave = $name
+    let final = wave[last]
+    let outside = abs(wave - final) gt 0.01*abs(final)
     let tline = vecmax(outside*time)
     let tout = tout + (tline - tout)*(tline gt tout)
   end
@@ -68,6 +72,8 @@ let settle_ramp = settle_us
 * dead start
 alterparam dead=1
 reset
+* reset drops the save list
+save v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
 tran $&tmax $&tstop_dead 0 $&tmax uic
 let tfrom = 0
 let tlen = tstop_dead
@@ -77,9 +83,10 @@ let tlen = tstop_dead
   let last = length(time) - 1
   * latest time at which any line is more than 1% from its value at the run's end
   let tout = 0
-  foreach wave v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
-    let final = $wave[last]
-    let outside = abs($wave - final) gt 0.01*abs(final)
+  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+    let wave = $name
+    let final = wave[last]
+    let outside = abs(wave - final) gt 0.01*abs(final)
     let tline = vecmax(outside*time)
     let tout = tout + (tline - tout)*(tline gt tout)
   end

@@ -27,14 +27,16 @@ xmn2_4 right_n gate_k degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=
 * R_T about 4.4 kohm: sets 22 uA a side, so I1 is 4.2 mA at tt
 xrt degen vss vss sky130_fd_pr__res_high_po w=1 l=12.3
 
-* NMOS cascode bias, half a unit into a long diode; not cascoded, so it wakes with gate_p
-xmp3 cascode_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* NMOS cascode bias: half of the cascode_p diode's current into a long diode. Taken
+* from cascode_p, not gate_p, so that both cascode lines wake from gate_n alone; fed
+* from gate_p, cascode_n and gate_p each waited for the other and the core stayed dead
+xmp3 cascode_n cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W/L 1/3 puts cascode_n a Vdsat plus 60 mV above the unit's Vgs
-xmn3 cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3 cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS cascode bias, one unit; not cascoded, so it wakes with gate_n
 xmn4 cascode_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * narrow diode, about 0.2 V more Vsg than the mirror
-xmp4 cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp4 cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up: weak pull-up, about 1 uA
 xms1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# Records of the plan review's one-off runs, written to doc/records/
+# usage: tclsh tools/records.tcl
+
+package require Tcl 8.6
+
+proc variant {label bench corner args} {
+    set output [exec tclsh tools/variant.tcl $label $bench $corner {*}$args]
+    return $output
+}
+
+# Figure NAME of the run whose line starts with PREFIX
+proc figure {output prefix name} {
+    foreach line [split $output \n] {
+        if {[string first $prefix $line] == 0 && [regexp "\[ ,\]$name=(\[-0-9.eE+\]+)" $line -> value]} {
+            return $value
+        }
+    }
+    error "no $name in the runs starting '$prefix'"
+}
+
+proc write_record {path title lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $title
+    puts $channel [string repeat = [string length $title]]
+    puts $channel ""
+    puts $channel "Written by tools/records.tcl (make records) from signoff sim runs on the schematic."
+    puts $channel ""
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# M5 on, off and its gate offset moved by about 20 mV each way (xr5 at 7.5 mV per um)
+set gm spice/lasmira_gm.sp
+set bias spice/lasmira_bias.sp
+set rows {}
+foreach {label edits} [list \
+        on {} \
+        off [list $gm {^(xm5p vdd) vg5h } {\1 vss } $gm {^(xm5n vdd) vg5h } {\1 vss }] \
+        gate_down_20mv [list $bias {^(xr5 vg3 vg5 vss sky130_fd_pr__res_high_po w=1) l=17$} {\1 l=19.7}] \
+        gate_up_20mv [list $bias {^(xr5 vg3 vg5 vss sky130_fd_pr__res_high_po w=1) l=17$} {\1 l=14.3}]] {
+    set output [variant m5_$label iip3 tt {*}$edits]
+    lappend rows [format "   * - %s\n     - %s" $label [figure $output "iip3 tt:" iip3_dbm]]
+}
+write_record doc/records/m5_offset.rst "IIP3 with M5 on, off and offset" [list \
+    "IIP3 at tt, 2.4 GHz LO, tones at -20 dBm (``iip3`` bench), with M5 as the first column says." \
+    "" \
+    ".. list-table::" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - M5" \
+    "     - IIP3 (dBm)" \
+    {*}$rows]
+
+# Conversion gain with the RF source at 25 ohm a side: the pin-voltage definition must not move
+set fixtures benches/fixtures.sp
+set nominal [variant cg_50ohm cg tt]
+set low [variant cg_25ohm cg tt $fixtures {^rsp ep xp 50$} {rsp ep xp 25} $fixtures {^rsn en xn 50$} {rsn en xn 25}]
+set prefix "cg tt frf=2400000000.0 hl=1:"
+set gain50 [figure $nominal $prefix cg_db]
+set gain25 [figure $low $prefix cg_db]
+write_record doc/records/cg_source.rst "Conversion gain against the source impedance" [list \
+    "cg_db at tt, RF 2.4 GHz, high-linearity mode (``cg`` bench), with the RF source at 50 and at" \
+    "25 ohm a side. The gain is taken over the pin voltage, so it must agree within 0.2 dB." \
+    "" \
+    ".. list-table::" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - source" \
+    "     - cg_db (dB)" \
+    "   * - 50 ohm" \
+    "     - $gain50" \
+    "   * - 25 ohm" \
+    "     - $gain25" \
+    "" \
+    "Difference: [format %.3f [expr {$gain25 - $gain50}]] dB."]

@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+# One bench at one corner on a copy of the project with some lines changed
+# usage: tclsh tools/variant.tcl LABEL BENCH CORNER [FILE PATTERN REPLACEMENT]...
+# Each pattern must match exactly once in its file. Prints the bench's figure lines.
+
+package require Tcl 8.6
+
+set argv [lassign $argv label bench corner]
+if {$corner eq {} || [llength $argv] % 3} {
+    puts stderr "usage: variant.tcl LABEL BENCH CORNER \[FILE PATTERN REPLACEMENT\]..."
+    exit 2
+}
+
+set root [pwd]
+set copy [file join $root build variants $label]
+file delete -force $copy
+file mkdir $copy
+foreach item {benches signoff spice tools tests Makefile} {
+    file copy [file join $root $item] $copy
+}
+
+foreach {path pattern replacement} $argv {
+    set target [file join $copy $path]
+    set channel [open $target r]
+    set text [read $channel]
+    close $channel
+    set count [regsub -all -line -- $pattern $text [string map [list {\n} \n] $replacement] text]
+    if {$count != 1} {
+        puts stderr "variant $label: '$pattern' matches $count times in $path, not once"
+        exit 1
+    }
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# signoff sim exits non-zero when a row is missed, which is a figure all the same;
+# a run that gave no value is a failure
+cd $copy
+catch {exec signoff sim signoff/lasmira.toml $bench --corner $corner 2>@1} output
+if {[regexp {gave no value|runs failed} $output]} {
+    puts stderr "variant $label: $bench failed:\n$output"
+    exit 1
+}
+set figures [lsearch -all -inline -regexp [split $output \n] "^$bench $corner"]
+if {$figures eq {}} {
+    puts stderr "variant $label: $bench printed no figures:\n$output"
+    exit 1
+}
+puts [join $figures \n]

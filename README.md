@@ -1,0 +1,98 @@
+# Lasmira
+
+Lasmira is a linearized double-balanced downconversion mixer for SKY130, meant for the
+direct-conversion receiver of a multi-band IoT radio. It takes 0.8 to 2.5 GHz RF from a 50 ohm a
+side differential port and an LO at 3.5 dBm, and gives a baseband of up to 20 MHz. It runs from
+1.62 to 1.98 V over -40 to 85 C. Its transconductor is a common-gate stage linearized by
+derivative superposition: an auxiliary common-gate device (M5) in moderate inversion takes part of
+the current at the input device's drain, and its own curvature cancels the cubic term of the
+current that reaches the quad. Bleeders carry half of the input current from vdd, so the quad and
+load run on less current and the load can be larger. A pin selects high-linearity mode (aux path
+on) or low-power mode (aux path, a quarter of the input device and a quarter of the bleeder off).
+
+## Blocks
+
+```
+           +------------------------------- lasmira --------------------------------+
+ RF port   |  rfp/rfn  +-----------+  op/on  +-----+  sp/sn  +-------------+  ifp/ifn |  baseband
+ ----------+---------->| gm        |-------->| lpk |-------->| quad        |----------+--> input
+           |           | M1a/M1b   |         +-----+         | 4 switches  |    ^     |
+           |           | M3, M5    |                         +-------------+    |     |
+ LO port   |  lop/lon  | M9a/M9b   |                            ^ gp/gn         |     |
+ ----------+--------+  +-----------+                            |          +---------+ |
+           |        +-->[ lo_ac: 2 pF couplers, gate resistors to vlo ]     | load    | |
+           |           [ bias: cascode constant-gm, start-up, replicas ]    | RL, CL  | |
+           |              -> vg1 vg3 vg5 vbp vlo                            +---------+ |
+ mode -----+---------->[ mode: inverter and gate switches ] -> vg1h vg5h vbph          |
+           +------------------------------------------------------------------------+
+```
+
+| cell | file | what it holds |
+|---|---|---|
+| lasmira_gm | spice/lasmira_gm.sp | input common-gate pair M1a/M1b, cascodes M3, aux M5, bleeders M9a/M9b |
+| lasmira_quad | spice/lasmira_quad.sp | four nfet_01v8 switches |
+| lasmira_lo_ac | spice/lasmira_lo_ac.sp | LO couplers and gate resistors |
+| lasmira_load | spice/lasmira_load.sp | RL of 325 ohm and CL of 2 pF a side |
+| lasmira_bias | spice/lasmira_bias.sp | cascode constant-gm core with start-up, replica lines |
+| lasmira_mode | spice/lasmira_mode.sp | mode inverter, gate switches, weak pull-down on the pin |
+| lasmira_lpk | spice/lasmira_lpk.sp | lumped peaking inductor, Q of 10 at 2.4 GHz (not a kit device) |
+| lasmira | spice/lasmira.sp | top level and estimated wire loads |
+
+## Ports
+
+| port | kind | use |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V; substrate at vss |
+| rfp, rfn | RF in | common-gate sources at 0 V DC; the balun's grounded centre tap returns the DC current |
+| lop, lon | LO in | AC-coupled inside; 100 ohm differential source at 3.5 dBm available |
+| ifp, ifn | baseband out | drives a high-impedance baseband input |
+| mode | CMOS in | 1 = high-linearity, 0 = low-power; an open pin is low-power |
+
+## Results
+
+The table below is written by `tools/results_table.tcl` from the `spec/values.csv` of the
+`signoff run signoff/lasmira.toml` that CI runs. Every figure comes from the schematic (kind models,
+no block drawn yet), and the value is the worst over the five corners, both modes and the mismatch
+seeds that the row asks for. Rows that are missed stand in `signoff/pending` with the reason.
+
+<!-- results: written by tools/results_table.tcl -->
+| row | limit | value | unit | where | from |
+|---|---|---|---|---|---|
+| function_tt | at least 5 | 12.45 | dB | tt | schematic |
+| cg_0g9_hl | at least 5 | 9.208 | dB | ff_hot frf=900000000.0 hl=1 | schematic |
+| cg_2g4_hl | at least 5 | 9.022 | dB | ff_hot frf=2400000000.0 hl=1 | schematic |
+| cg_0g9_lp | at least 5 | 9.47 | dB | ff_hot frf=900000000.0 hl=0 | schematic |
+| cg_2g4_lp | at least 5 | 9.279 | dB | ff_hot frf=2400000000.0 hl=0 | schematic |
+| iip3_hl | at least 0 | -1.728 | dBm | ss_cold | schematic |
+| iip3_mismatch | at least 0 | 1.034 | dBm | tt sample 3 | schematic |
+| iip3_tt_stretch | at least 6 (stretch) | 4.055 | dBm | tt | schematic |
+| iip2_model | at least 40 | not measured | dBm | | |
+| s11_hl | at most -7 | -12.9 | dB | ff_cold | schematic |
+| power_hl | at most 19 | 16.11 | mW | tt hl=1 | schematic |
+| power_lp | at most 15 | 12.46 | mW | tt hl=0 | schematic |
+| startup | at most 2 | not measured | us | | |
+| startup_mismatch | at most 2 | not measured | us | | |
+| bias_loop_gain | at most 0.8 | not measured | V/V | | |
+| model_cg_error | at most 1 | not measured | dB | | |
+| nf_dsb_estimate | at most 14 (stretch) | 7.203 | dB | tt | schematic |
+| headroom | at least 50 | 69.54 | mV | ss_hot hl=1 | schematic |
+| aux_cubic_null | at least 6 | -21.1 | dB | ss_cold hl=1 | schematic |
+| cg_2g4_hl_ff_hot_low_supply | at least 5 | 7.924 | dB | ff_hot frf=2400000000.0 hl=1 vdd=1.62 | schematic |
+| iip3_ff_hot_low_supply | at least 0 | 5.894 | dBm | ff_hot vdd=1.62 | schematic |
+| headroom_ff_hot_low_supply | at least 50 | 58.77 | mV | ff_hot hl=1 vdd=1.62 | schematic |
+<!-- end of results -->
+
+## Use
+
+The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, the sky130A kit under `$PDK_ROOT`,
+and `signoff`, the machine's sign-off command. `signoff` judges every row of the specification;
+its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
+failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make sim` | runs every bench at the typical corner and prints its rows |
+| `make test` | runs the intermodulation extractor's tests, ending `N passed, N failed` |
+| `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
+
+Design notes are in `doc/design_notes.rst` and the review of the plan in `doc/design_review.rst`.

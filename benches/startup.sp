@@ -31,9 +31,12 @@ xbb ifp ifn bb_load
 save v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
 op
 let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-* kept in the const plot, which both transients see
+* kept in the const plot, which both transients see. An op that fell into the dead
+* state would make a dead run look started, so the forced point must carry 2 uA or
+* more: the core runs 15 to 32 uA over the corners
 setplot const
 let iref_forced = op1.iref
+let forced_ok = op1.iref gt 2e-6
 let settle_ramp = 0
 setplot op1
 let iref_op_ua = iref*1e6
@@ -43,27 +46,27 @@ echo "iref_op_ua = $&iref_op_ua"
 tran $&tmax $&tstop_ramp 0 $&tmax
 let tfrom = tramp
 let tlen = tstop_ramp
-  let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-  let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
-  let common = (v(ifp) + v(ifn))/2
-  let last = length(time) - 1
-  * latest time at which any line is more than 1% from its value at the run's end
-  let tout = 0
-  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
-    let wave = $name
-    let final = wave[last]
-    let outside = abs(wave - final) gt 0.01*abs(final)
-    let tline = vecmax(outside*time)
-    let tout = tout + (tline - tout)*(tline gt tout)
-  end
-  * a dead, stuck or unreleased bias gets the run's length
-  let started = abs(iref[last]/iref_forced - 1) lt 0.05
-  let released = abs(istart[last]) lt 0.01*abs(iref[last])
-  let valid = started*released
-  let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
-  let settle_us = settle*1e6
-  let iref_ua = iref[last]*1e6
-  let istart_ua = istart[last]*1e6
+let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+let common = (v(ifp) + v(ifn))/2
+let last = length(time) - 1
+* latest time at which any line is more than 1% from its value at the run's end
+let tout = 0
+foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+  let wave = $name
+  let final = wave[last]
+  let outside = abs(wave - final) gt 0.01*abs(final)
+  let tline = vecmax(outside*time)
+  let tout = tout + (tline - tout)*(tline gt tout)
+end
+* a dead, stuck or unreleased bias gets the run's length
+let started = (abs(iref[last]/iref_forced - 1) lt 0.05)*forced_ok
+let released = abs(istart[last]) lt 0.01*abs(iref[last])
+let valid = started*released
+let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
+let settle_us = settle*1e6
+let iref_ua = iref[last]*1e6
+let istart_ua = istart[last]*1e6
 echo "settle_ramp_us = $&settle_us"
 echo "iref_ramp_ua = $&iref_ua"
 echo "istart_ramp_ua = $&istart_ua"
@@ -77,27 +80,27 @@ save v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @
 tran $&tmax $&tstop_dead 0 $&tmax uic
 let tfrom = 0
 let tlen = tstop_dead
-  let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-  let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
-  let common = (v(ifp) + v(ifn))/2
-  let last = length(time) - 1
-  * latest time at which any line is more than 1% from its value at the run's end
-  let tout = 0
-  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
-    let wave = $name
-    let final = wave[last]
-    let outside = abs(wave - final) gt 0.01*abs(final)
-    let tline = vecmax(outside*time)
-    let tout = tout + (tline - tout)*(tline gt tout)
-  end
-  * a dead, stuck or unreleased bias gets the run's length
-  let started = abs(iref[last]/iref_forced - 1) lt 0.05
-  let released = abs(istart[last]) lt 0.01*abs(iref[last])
-  let valid = started*released
-  let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
-  let settle_us = settle*1e6
-  let iref_ua = iref[last]*1e6
-  let istart_ua = istart[last]*1e6
+let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+let common = (v(ifp) + v(ifn))/2
+let last = length(time) - 1
+* latest time at which any line is more than 1% from its value at the run's end
+let tout = 0
+foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+  let wave = $name
+  let final = wave[last]
+  let outside = abs(wave - final) gt 0.01*abs(final)
+  let tline = vecmax(outside*time)
+  let tout = tout + (tline - tout)*(tline gt tout)
+end
+* a dead, stuck or unreleased bias gets the run's length
+let started = (abs(iref[last]/iref_forced - 1) lt 0.05)*forced_ok
+let released = abs(istart[last]) lt 0.01*abs(iref[last])
+let valid = started*released
+let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
+let settle_us = settle*1e6
+let iref_ua = iref[last]*1e6
+let istart_ua = istart[last]*1e6
 echo "settle_dead_us = $&settle_us"
 echo "iref_dead_ua = $&iref_ua"
 echo "istart_dead_ua = $&istart_ua"

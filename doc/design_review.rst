@@ -41,8 +41,8 @@ Findings of the first review
      - medium
      - LP at ss_hot with the whole bleeder on: I3 falls, v2's pole drops to 3.5 GHz, CG under 5 dB
      - M9b, a quarter of the bleeder, switches off with M1b; RL 300 to 350 ohm
-     - ``cg_2g4_lp`` at every corner. The .ac record of the quad current in both modes is open:
-       not made yet
+     - ``cg_2g4_lp`` at every corner; the .ac record of the quad current in both modes is
+       ``doc/records/quad_current.rst``
    * - R5
      - high
      - With tones at LO + 20 and + 30 MHz, IM2 (f2 - f1) lands in the 10 MHz IM3 bin
@@ -72,7 +72,8 @@ Findings of the first review
      - A bypass cap inside the constant-gm loop at T = 0.67 takes 4.1 us to settle
      - No cap on a loop node; loop broken by a 1e9 H inductor
      - ``loopgain`` bench at five corners, proven on a loop of known return ratio 0.5
-       (``tests/cases/loopgain_known.sp``); startup rows
+       (``tests/cases/loopgain_known.sp``, case ``loopgain_known_ratio`` of ``make test``);
+       startup rows
    * - R10
      - medium
      - The IIP2 fault in the quad's schematic never reaches the model once the quad is extracted
@@ -102,7 +103,8 @@ Cases of the second review
    * - 1
      - Fast process, 85 C at 1.62 V: the constant-gm bias raises I3 RL by about 1.5, and no locked
        corner combines fast, hot and the low supply, so the drain stack could fail unseen
-     - Project rows at that crossing; the quad sources sit at 0.5 V rather than 0.72 V
+     - Project rows at that crossing. The case was run: with the constant-gm currents and the vlo
+       replica, the stack keeps 57 mV of margin there, the gain is 7.9 dB and IIP3 +5.9 dBm
      - Rows ``cg_2g4_hl_ff_hot_low_supply``, ``iip3_ff_hot_low_supply`` and
        ``headroom_ff_hot_low_supply`` at ff_hot with vdd 1.62 V
    * - 2

@@ -4,7 +4,7 @@
 * loopgain bench can break it there; lasmira_bias ties gate_k to gate_n.
 .subckt lasmira_bias_core vdd vss gate_p gate_n gate_k cascode_p cascode_n
 
-* PMOS mirror, 22 uA a side; L 0.5 and 1 uA/um keep Vsg near 1.15 V at ss_cold,
+* PMOS mirror, 22 uA a side; L 0.5 and 1 uA/um keep Vsg near 1.2 V at ss_cold,
 * since the pfet_01v8 threshold is about 1 V
 xmp1 left_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * cascode, same size as the mirror
@@ -31,19 +31,20 @@ xrt degen vss vss sky130_fd_pr__res_high_po w=1 l=12.3
 * from cascode_p, not gate_p, so that both cascode lines wake from gate_n alone; fed
 * from gate_p, cascode_n and gate_p each waited for the other and the core stayed dead
 xmp3 cascode_n cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W/L 1/3 puts cascode_n a Vdsat plus 60 mV above the unit's Vgs
+* W/L 1/2.2: cascode_n near 1.07 V at tt, leaving the unit 0.1 V above Vdsat
 xmn3 cascode_n cascode_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS cascode bias, one unit; not cascoded, so it wakes with gate_n
 xmn4 cascode_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* narrow diode, about 0.2 V more Vsg than the mirror
+* narrow diode, about 0.33 V more Vsg than the mirror: the mirror keeps 0.2 V of Vsd
 xmp4 cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up: weak pull-up, about 1 uA
+* start-up: weak pull-up, 1.6 to 4.4 uA over the corners
 xms1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * release: pulls start low once gate_n reaches its working level
 xms2 start gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* injector from vdd into gate_n; off by 0.7 V of Vgs once running. Fed from vdd, not
-* from gate_p, so it cannot clamp gate_p to gate_n in a weak-inversion false state
+* injector from vdd into gate_n, held 0.55 V or more below Vgs = 0 once running.
+* Fed from vdd, not from gate_p, so it cannot clamp gate_p to gate_n in a
+* weak-inversion false state
 xms3 vdd start gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lasmira_bias_core
@@ -51,16 +52,16 @@ xms3 vdd start gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29
 
 .subckt lasmira_bias_lines vdd vss gate_p gate_n cascode_p cascode_n vg1 vg3 vg5 vbp vlo
 
-* vg1: twelve mirror units, 262 uA, into a 1/16 copy of M1 at its finger width
+* vg1: twelve mirror units, 270 uA, into a 1/16 copy of M1 at its finger width
 xmp5 feed1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 xmp5c vg1 cascode_p feed1 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
 * low-voltage cascode at M3's current density with M3's gate, so drain1 follows v2;
-* at L 0.15 a replica at Vds = Vgs would run 10% high
+* at L 0.15 a replica at Vds = Vgs would run 33% high
 xm1c vg1 vg3 drain1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * M1 replica, one 5 um finger as in M1
 xm1r drain1 vg1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* vg3: three units, 66 uA, of which 22 uA leave through the vg5 offset
+* vg3: three units, 67 uA, of which 22 uA leave through the vg5 offset
 xmp6 vg3 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * M3 replica near M3's current density
 xm3r vg3 vg3 source3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,22 +79,24 @@ xmn8 vbp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=
 * bleeder replica at L 0.35; width set so that I9 is half of I1 at tt
 xm9r vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.35 nf=1 ad=1.522 as=1.522 pd=11.08 ps=11.08
 
-* vlo: two units, 44 uA. At 1.62 V this source runs into triode on purpose: vlo then
-* sits about 0.1 V under vdd, which is what M3's headroom needs at ss_hot
+* vlo: two units, 45 uA. This source runs at the edge of triode (40 uA at tt) and into
+* it at 1.62 V on purpose: vlo then sits about 0.08 V under vdd, which is what M3's
+* headroom needs at ss_hot
 xmp9 vlo gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * switch replica at the switches' current density at the LO crossing
 xswr vlo vlo source_quad vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* source_quad sets the quad sources, about 0.73 V at tt
+* source_quad, 0.79 V at tt, puts the quad sources at 0.74 V
 xrq source_quad vss vss sky130_fd_pr__res_high_po w=1 l=60
 
-* noise caps, replica outputs only; the line time constants stay under 100 ns
-* about 1.7 pF on vg1
+* noise caps, replica outputs only; the slowest line, vlo, settles with about 60 ns
+* about 1.5 pF on vg1
 xc1 vss vg1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * about 0.8 pF on vg3
 xc3 vss vg3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 0.4 pF on vg5, behind 6 kohm
 xc5 vss vg5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* vbp is the bleeder's gate, so its cap is a pfet to vdd; an nfet at 0.3 V would be depleted
+* about 0.65 pF on vbp, the bleeder's gate, so a pfet to vdd: an nfet at 0.3 V
+* would be depleted
 xcb vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 0.8 pF on vlo
 xcl vss vlo vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

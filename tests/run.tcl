@@ -264,5 +264,20 @@ case iip2_inverted_pair {
     near iip2_dbm [figure $result iip2_dbm] $iip2_poly 0.1
 }
 
+# The loopgain bench's break, on a loop whose return ratio is 0.5
+case loopgain_known_ratio {
+    set log [file join $build loopgain_known.log]
+    exec ngspice -b [file join $cases loopgain_known.sp] > $log 2>@1
+    set channel [open $log r]
+    set result [read $channel]
+    close $channel
+    foreach name {t_dc t_peak} {
+        if {![regexp "\n$name = (\[-0-9.eE+\]+)" $result -> value]} {
+            error "loopgain_known printed no $name"
+        }
+        near $name $value 0.5 0.005
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > $missed}]

@@ -75,3 +75,24 @@ write_record doc/records/cg_source.rst "Conversion gain against the source imped
     "     - $gain25" \
     "" \
     "Difference: [format %.3f [expr {$gain25 - $gain50}]] dB."]
+
+# Quad current over the RF pin at 2.4 GHz, both modes, LO held
+set s11 benches/s11.sp
+set high [variant s11_hl s11 tt]
+set low [variant s11_lp s11 tt $s11 {^vmode mode 0 \{vdd\}$} {vmode mode 0 0}]
+write_record doc/records/quad_current.rst "Quad current in both modes" [list \
+    "Small-signal current into the quad over the RF pin voltage at 2.4 GHz, tt, LO held with one" \
+    "switch of each pair on (``s11`` bench), and the phase of v2 over the pin." \
+    "" \
+    ".. list-table::" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - mode" \
+    "     - quad current over pin voltage (mS)" \
+    "     - v2 phase (degrees)" \
+    "   * - high-linearity" \
+    "     - [figure $high "s11 tt:" quad_gm_ms]" \
+    "     - [figure $high "s11 tt:" v2_phase_deg]" \
+    "   * - low-power" \
+    "     - [figure $low "s11 tt:" quad_gm_ms]" \
+    "     - [figure $low "s11 tt:" v2_phase_deg]"]

@@ -1,0 +1,20 @@
+Quad current in both modes
+==========================
+
+Written by tools/records.tcl (make records) from signoff sim runs on the schematic.
+
+Small-signal current into the quad over the RF pin voltage at 2.4 GHz, tt, LO held with one
+switch of each pair on (``s11`` bench), and the phase of v2 over the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - quad current over pin voltage (mS)
+     - v2 phase (degrees)
+   * - high-linearity
+     - 23.034
+     - -7.6207
+   * - low-power
+     - 21.227
+     - -9.3568

@@ -58,28 +58,28 @@ seeds that the row asks for. Rows that are missed stand in `signoff/pending` wit
 <!-- results: written by tools/results_table.tcl -->
 | row | limit | value | unit | where | from |
 |---|---|---|---|---|---|
-| function_tt | at least 5 | 12.45 | dB | tt | schematic |
-| cg_0g9_hl | at least 5 | 9.208 | dB | ff_hot frf=900000000.0 hl=1 | schematic |
-| cg_2g4_hl | at least 5 | 9.022 | dB | ff_hot frf=2400000000.0 hl=1 | schematic |
-| cg_0g9_lp | at least 5 | 9.47 | dB | ff_hot frf=900000000.0 hl=0 | schematic |
-| cg_2g4_lp | at least 5 | 9.279 | dB | ff_hot frf=2400000000.0 hl=0 | schematic |
-| iip3_hl | at least 0 | -1.728 | dBm | ss_cold | schematic |
-| iip3_mismatch | at least 0 | 1.034 | dBm | tt sample 3 | schematic |
-| iip3_tt_stretch | at least 6 (stretch) | 4.055 | dBm | tt | schematic |
+| function_tt | at least 5 | 12.47 | dB | tt | schematic |
+| cg_0g9_hl | at least 5 | 9.229 | dB | ff_hot frf=900000000.0 hl=1 | schematic |
+| cg_2g4_hl | at least 5 | 9.043 | dB | ff_hot frf=2400000000.0 hl=1 | schematic |
+| cg_0g9_lp | at least 5 | 9.478 | dB | ff_hot frf=900000000.0 hl=0 | schematic |
+| cg_2g4_lp | at least 5 | 9.289 | dB | ff_hot frf=2400000000.0 hl=0 | schematic |
+| iip3_hl | at least 0 | -1.979 | dBm | ss_cold | schematic |
+| iip3_mismatch | at least 0 | 0.7905 | dBm | tt sample 3 | schematic |
+| iip3_tt_stretch | at least 6 (stretch) | 3.948 | dBm | tt | schematic |
 | iip2_model | at least 40 | not measured | dBm | | |
 | s11_hl | at most -7 | -12.9 | dB | ff_cold | schematic |
-| power_hl | at most 19 | 16.11 | mW | tt hl=1 | schematic |
-| power_lp | at most 15 | 12.46 | mW | tt hl=0 | schematic |
-| startup | at most 2 | not measured | us | | |
-| startup_mismatch | at most 2 | not measured | us | | |
-| bias_loop_gain | at most 0.8 | not measured | V/V | | |
+| power_hl | at most 19 | 16.26 | mW | tt hl=1 | schematic |
+| power_lp | at most 15 | 12.58 | mW | tt hl=0 | schematic |
+| startup | at most 2 | 0.9454 | us | ss_cold temp=-40 vdd=1.62 | schematic |
+| startup_mismatch | at most 2 | 0.8061 | us | tt temp=-40 vdd=1.62 sample 3 | schematic |
+| bias_loop_gain | at most 0.8 | 0.6343 | V/V | ff_hot | schematic |
 | model_cg_error | at most 1 | not measured | dB | | |
-| nf_dsb_estimate | at most 14 (stretch) | 7.203 | dB | tt | schematic |
-| headroom | at least 50 | 69.54 | mV | ss_hot hl=1 | schematic |
-| aux_cubic_null | at least 6 | -21.1 | dB | ss_cold hl=1 | schematic |
-| cg_2g4_hl_ff_hot_low_supply | at least 5 | 7.924 | dB | ff_hot frf=2400000000.0 hl=1 vdd=1.62 | schematic |
-| iip3_ff_hot_low_supply | at least 0 | 5.894 | dBm | ff_hot vdd=1.62 | schematic |
-| headroom_ff_hot_low_supply | at least 50 | 58.77 | mV | ff_hot hl=1 vdd=1.62 | schematic |
+| nf_dsb_estimate | at most 14 (stretch) | 7.205 | dB | tt | schematic |
+| headroom | at least 50 | 72.08 | mV | ss_hot hl=1 | schematic |
+| aux_cubic_null | at least 6 | 10.42 | dB | ss_cold hl=1 | schematic |
+| cg_2g4_hl_ff_hot_low_supply | at least 5 | 7.941 | dB | ff_hot frf=2400000000.0 hl=1 vdd=1.62 | schematic |
+| iip3_ff_hot_low_supply | at least 0 | 5.926 | dBm | ff_hot vdd=1.62 | schematic |
+| headroom_ff_hot_low_supply | at least 50 | 56.98 | mV | ff_hot hl=1 vdd=1.62 | schematic |
 <!-- end of results -->
 
 ## Use
@@ -92,7 +92,7 @@ failed stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make sim` | runs every bench at the typical corner and prints its rows |
-| `make test` | runs the intermodulation extractor's tests, ending `N passed, N failed` |
+| `make test` | runs the tests of the intermodulation extractor and of the loopgain break, ending `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
 
 Design notes are in `doc/design_notes.rst` and the review of the plan in `doc/design_review.rst`.

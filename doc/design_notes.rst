@@ -123,7 +123,10 @@ Run times
 
 Times of ``signoff sim signoff/lasmira.toml BENCH --corner tt`` on 8 cores, the runs of a bench in
 parallel: cg 11 s (five runs), band 20 s, iip3 44 s (eight runs of two transients each, about 20 s
-a run), s11, gmdc, noise and headroom under 2 s, power 5 s. The whole ``signoff run`` took 2 min.
+a run), s11, gmdc, noise and headroom under 2 s, power 5 s, startup about 2 s a run and loopgain
+1 s. The whole ``signoff run`` takes 2 min. ``.ci/run`` on a clean clone with an empty HOME took
+128 s of wall time on 8 cores (17 tests, then the signoff run of 98 figures), against the 30
+minutes that CI aims at; a 2-core machine should take about four times as long.
 
 Noise estimate
 --------------

@@ -86,8 +86,9 @@ Findings of the first review
        one extracted iip3 run stays under 8 minutes
      - Tones at -20 dBm, maximum step LO/64, LO high-pass corner near 30 MHz, LO off in the
        startup bench
-     - iip3 run times are in ``doc/design_notes.rst`` (schematic); the extracted run is open
-       until the core is drawn
+     - iip3 run times and the CI time are in ``doc/design_notes.rst`` (schematic); two windows
+       agree in ``doc/records/settling.rst``; the timed extracted run is open until the core is
+       drawn
 
 Cases of the second review
 --------------------------

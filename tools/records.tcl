@@ -96,3 +96,30 @@ write_record doc/records/quad_current.rst "Quad current in both modes" [list \
     "   * - low-power" \
     "     - [figure $low "s11 tt:" quad_gm_ms]" \
     "     - [figure $low "s11 tt:" v2_phase_deg]"]
+
+# Settling: the same figures from a window that starts 100 ns later
+set cg_late [variant cg_late cg tt benches/cg.sp {^(\.param flo=\{frf-20e6\} ars=0.01) tsettle=40n twin=100n$} {\1 tsettle=140n twin=100n}]
+set iip3_early [variant iip3_nominal iip3 tt]
+set iip3_late [variant iip3_late iip3 tt benches/iip3.sp {^\.param tsettle=50n twin=200n$} {.param tsettle=150n twin=200n}]
+set cg_prefix "cg tt frf=2400000000.0 hl=1:"
+set settle_rows {}
+foreach {name early late prefix key} [list \
+        "cg_db, RF 2.4 GHz (dB)" $nominal $cg_late $cg_prefix cg_db \
+        "iip3_dbm (dBm)" $iip3_early $iip3_late "iip3 tt:" iip3_dbm] {
+    set first [figure $early $prefix $key]
+    set second [figure $late $prefix $key]
+    lappend settle_rows "   * - $name" "     - $first" "     - $second" \
+        "     - [format %.3f [expr {$second - $first}]]"
+}
+write_record doc/records/settling.rst "Settling of the transient benches" [list \
+    "The cg and iip3 figures at tt from their own window and from a window that starts 100 ns" \
+    "later; the plan asks for agreement within 0.3 dB." \
+    "" \
+    ".. list-table::" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - figure" \
+    "     - nominal window" \
+    "     - 100 ns later" \
+    "     - difference (dB)" \
+    {*}$settle_rows]

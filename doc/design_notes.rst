@@ -8,7 +8,9 @@ marked as such; every other figure names the bench and corner it comes from.
 Operating point
 ---------------
 
-At tt in high-linearity mode each side carries 4.2 mA in M1 (M1a three quarters, M1b a quarter),
+The sizes come from ideal-bias sizing runs at tt, which the operating point below is taken from;
+the bias block then reproduces it (its own figures are in the last section). At tt in
+high-linearity mode each side carries 4.2 mA in M1 (M1a three quarters, M1b a quarter),
 2.1 mA in the bleeder, 0.25 mA in M5 and 1.85 mA in M3 and the quad. M1 runs at gm/Id 6.3, so
 1/(gm + gmb) is 32 ohm and S11 is -14.9 dB at tt (``s11`` bench). M3 runs at gm/Id 7 with a Vdsat
 of 0.15 V. M5 runs at gm/Id 10 with its gate 0.13 to 0.17 V under vg3. The gain from the pin

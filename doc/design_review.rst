@@ -29,7 +29,7 @@ Findings of the first review
    * - R2
      - high
      - A 7.5 GHz pole at v2 delays M5's products by 17.7 degrees at 2.4 GHz and caps the null
-     - C(v2) kept small; the v2 pole is set by gm3 + gm5 of 17 mS here
+     - C(v2) kept small; gm3 + gm5 is about 17 mS (ideal-bias sizing run at tt)
      - ``s11`` bench prints ``v2_phase_deg`` (phase of v2 over the RF pin at 2.4 GHz); iip3 rows
    * - R3
      - high

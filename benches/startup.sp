@@ -28,7 +28,8 @@ xbb ifp ifn bb_load
 .ic v(vdd)={dead*vdd} v(mode)={dead*hl*vdd}
 
 .control
-save v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+set saved = ( v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id] )
+save $saved
 op
 let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
 * kept in the const plot, which both transients see. An op that fell into the dead
@@ -37,74 +38,54 @@ let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
 setplot const
 let iref_forced = op1.iref
 let forced_ok = op1.iref gt 2e-6
-let settle_ramp = 0
 setplot op1
 let iref_op_ua = iref*1e6
 echo "iref_op_ua = $&iref_op_ua"
 
-* supply ramp
-tran $&tmax $&tstop_ramp 0 $&tmax
-let tfrom = tramp
-let tlen = tstop_ramp
-let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
-let common = (v(ifp) + v(ifn))/2
-let last = length(time) - 1
-* latest time at which any line is more than 1% from its value at the run's end
-let tout = 0
-foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
-  let wave = $name
-  let final = wave[last]
-  let outside = abs(wave - final) gt 0.01*abs(final)
-  let tline = vecmax(outside*time)
-  let tout = tout + (tline - tout)*(tline gt tout)
+* run 0: supply ramp; run 1: dead start
+set settle_worst = 0
+foreach run 0 1
+  if $run eq 0
+    set label = ramp
+    tran $&tmax $&tstop_ramp 0 $&tmax
+  else
+    set label = dead
+    alterparam dead=1
+    reset
+    * reset drops the save list
+    save $saved
+    tran $&tmax $&tstop_dead 0 $&tmax uic
+  end
+  let tfrom = tramp*(1 - $run)
+  let tlen = tstop_ramp*(1 - $run) + tstop_dead*$run
+  let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+  let common = (v(ifp) + v(ifn))/2
+  let last = length(time) - 1
+  * latest time at which any line is more than 1% from its value at the run's end
+  let tout = 0
+  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+    let wave = $name
+    let final = wave[last]
+    let outside = abs(wave - final) gt 0.01*abs(final)
+    let tline = vecmax(outside*time)
+    let tout = tout + (tline - tout)*(tline gt tout)
+  end
+  * a dead, stuck or unreleased bias gets the run's length
+  let started = (abs(iref[last]/iref_forced - 1) lt 0.05)*forced_ok
+  let released = abs(istart[last]) lt 0.01*abs(iref[last])
+  let valid = started*released
+  let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
+  let settle_us = settle*1e6
+  let iref_ua = iref[last]*1e6
+  let istart_ua = istart[last]*1e6
+  echo "$label run: settle $&settle_us us"
+  echo "$label run: reference $&iref_ua uA"
+  echo "$label run: injector $&istart_ua uA"
+  let worst = $settle_worst
+  let worst = worst + (settle_us - worst)*(settle_us gt worst)
+  set settle_worst = "$&worst"
 end
-* a dead, stuck or unreleased bias gets the run's length
-let started = (abs(iref[last]/iref_forced - 1) lt 0.05)*forced_ok
-let released = abs(istart[last]) lt 0.01*abs(iref[last])
-let valid = started*released
-let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
-let settle_us = settle*1e6
-let iref_ua = iref[last]*1e6
-let istart_ua = istart[last]*1e6
-echo "settle_ramp_us = $&settle_us"
-echo "iref_ramp_ua = $&iref_ua"
-echo "istart_ramp_ua = $&istart_ua"
-let settle_ramp = settle_us
-
-* dead start
-alterparam dead=1
-reset
-* reset drops the save list
-save v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
-tran $&tmax $&tstop_dead 0 $&tmax uic
-let tfrom = 0
-let tlen = tstop_dead
-let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
-let common = (v(ifp) + v(ifn))/2
-let last = length(time) - 1
-* latest time at which any line is more than 1% from its value at the run's end
-let tout = 0
-foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
-  let wave = $name
-  let final = wave[last]
-  let outside = abs(wave - final) gt 0.01*abs(final)
-  let tline = vecmax(outside*time)
-  let tout = tout + (tline - tout)*(tline gt tout)
-end
-* a dead, stuck or unreleased bias gets the run's length
-let started = (abs(iref[last]/iref_forced - 1) lt 0.05)*forced_ok
-let released = abs(istart[last]) lt 0.01*abs(iref[last])
-let valid = started*released
-let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
-let settle_us = settle*1e6
-let iref_ua = iref[last]*1e6
-let istart_ua = istart[last]*1e6
-echo "settle_dead_us = $&settle_us"
-echo "iref_dead_ua = $&iref_ua"
-echo "istart_dead_ua = $&istart_ua"
-let settle_us = settle_us + (settle_ramp - settle_us)*(settle_ramp gt settle_us)
-echo "settle_us = $&settle_us"
+echo "settle_us = $settle_worst"
 .endc
 .end

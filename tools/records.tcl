@@ -41,6 +41,7 @@ foreach {label edits} [list \
         gate_down_20mv [list $bias {^(xr5 vg3 vg5 vss sky130_fd_pr__res_high_po w=1) l=17$} {\1 l=19.7}] \
         gate_up_20mv [list $bias {^(xr5 vg3 vg5 vss sky130_fd_pr__res_high_po w=1) l=17$} {\1 l=14.3}]] {
     set output [variant m5_$label iip3 tt {*}$edits]
+    set iip3_output($label) $output
     lappend rows [format "   * - %s\n     - %s" $label [figure $output "iip3 tt:" iip3_dbm]]
 }
 write_record doc/records/m5_offset.rst "IIP3 with M5 on, off and offset" [list \
@@ -99,7 +100,7 @@ write_record doc/records/quad_current.rst "Quad current in both modes" [list \
 
 # Settling: the same figures from a window that starts 100 ns later
 set cg_late [variant cg_late cg tt benches/cg.sp {^(\.param flo=\{frf-20e6\} ars=0.01) tsettle=40n twin=100n$} {\1 tsettle=140n twin=100n}]
-set iip3_early [variant iip3_nominal iip3 tt]
+set iip3_early $iip3_output(on)
 set iip3_late [variant iip3_late iip3 tt benches/iip3.sp {^\.param tsettle=50n twin=200n$} {.param tsettle=150n twin=200n}]
 set cg_prefix "cg tt frf=2400000000.0 hl=1:"
 set settle_rows {}

@@ -4,13 +4,18 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := band cg iip3 s11 power startup loopgain headroom gmdc noise v2pole modestep
 
-.PHONY: all sim check signoff records crossings clean
+.PHONY: all sim check signoff records crossings datasheet curves spectra clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/lasmira_*.tcl))
 
-all: $(LAYOUTS)
+all: $(LAYOUTS) build/model/lasmira.osdi
+
+# The model; each model bench also compiles its own copy in its run folder
+build/model/lasmira.osdi: model/lasmira.va
+	@mkdir -p build/model
+	openvaf model/lasmira.va -o $@
 
 # Drawn cells: each script runs in a folder of its own, build/layout/CELL, so the generators'
 # subcells of two cells never meet, and writes CELL.gds there
@@ -46,3 +51,20 @@ records: all
 
 crossings: all
 	tclsh tools/crossings.tcl
+
+# The model's IIP2 and IIP3 against LO frequency, written to doc/records/model_spectra.rst
+spectra: all
+	tclsh model/spectra.tcl
+
+# Datasheet curves into doc/img/ and doc/records/curves.rst; VALUES=PATH/values.csv of a CI run
+# for the corner and seed spread (default build/signoff/lasmira/spec/values.csv)
+curves: all
+	tclsh tools/curves.tcl $(if $(VALUES),-values $(VALUES))
+
+# Results table of doc/datasheet.rst from the last sign-off of the mixer; RUN_SECONDS is that
+# run's wall time, which the run does not write down
+datasheet:
+	@test -n "$(RUN_SECONDS)" || { echo "usage: make datasheet RUN_SECONDS=N"; exit 1; }
+	tclsh tools/datasheet_table.tcl build/signoff/lasmira/spec/values.csv doc/datasheet.rst \
+	  "$$(git rev-parse --short HEAD)" \
+	  "$$(date -u -r build/signoff/lasmira/spec/values.csv +%F)" $(RUN_SECONDS)

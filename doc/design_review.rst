@@ -80,7 +80,10 @@ Findings of the first review
      - The model fault is one RL 10% long; the layout fault is listed in the quad's own
        configuration
      - The layout fault is ``fault_quad_layout_crossed`` in ``signoff/lasmira_quad.toml`` (fails
-       lvs). The model fault is open: the model is not built yet, so it stands in the pending list
+       lvs). The model fault ``fault_load_rl_long`` runs but is not caught: the model's worst
+       IIP2 stays above +40 dBm with it, since the transconductor's second-order term is small
+       (``doc/records/iip2_faults.rst``); it stands in the pending list. ``fault_load_rl_narrow``
+       (one RL at the kit's next width down) fails ``iip2_model`` and is caught
    * - R11
      - medium
      - At -25 dBm tones IM3 sits where settling residue leaks most; CI fits 30 minutes only while
@@ -193,9 +196,11 @@ Findings of the review of the first cut
    * - R21
      - medium
      - The model's DC bench of the load would read M10 as a lower RL
-     - Open: the model is built next; its fit test with a known current into a known resistor
-       comes with it
-     - Open (pending list)
+     - The load bench runs M10 at the mixer's operating point and reads each side's resistance
+       as the slope between two currents, so M10's output resistance counts as in the mixer
+       and its current does not
+     - Case ``model_load_known_resistor`` of ``make test`` (321 ohm beside a fixed 1.26 mA,
+       read as 321 ohm); row ``model_cg_error``
    * - R22
      - low
      - The iip3 tone level was written twice

@@ -508,5 +508,137 @@ case headroom_shadow_sizes {
     }
 }
 
+# The datasheet's table refuses a garbled values.csv rather than print a blank or zero
+case datasheet_garbled_values {
+    set values [file join $build garbled_values.csv]
+    foreach {line pattern} {
+        {cg_2g4_hl,tt frf=2400000000.0 hl=1,twelve,dB,schematic} {not a number}
+        {cg_2g4_hx,tt frf=2400000000.0 hl=1,12.1,dB,schematic} {no configuration}
+        {cg_2g4_hl,"tt frf=2400000000.0 hl=1,12.1,dB,schematic} {open quote}
+    } {
+        set channel [open $values w]
+        puts $channel "row,where,value,unit,netlist\n$line"
+        close $channel
+        if {![catch {exec tclsh [file join $root tools datasheet_table.tcl] $values \
+                [file join $build absent.rst] 553a548 2026-12-24 481} reason]} {
+            error "$line passed"
+        }
+        if {![regexp $pattern $reason]} {
+            error "reason \"$reason\" does not match \"$pattern\""
+        }
+    }
+}
+
+# Model fit (model/fit.tcl, model/run.tcl)
+
+source [file join $root model run.tcl]
+
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel " v-sweep [join $names { }]"
+    foreach row $rows {
+        puts $channel " [lindex $row 0] [join $row { }]"
+    }
+    close $channel
+}
+
+proc relative {what got want tolerance} {
+    if {abs($got - $want) > $tolerance * abs($want)} {
+        error [format "%s %.6g, expected %.6g within %g%%" $what $got $want [expr {100 * $tolerance}]]
+    }
+}
+
+proc refused {pattern body} {
+    if {![catch {uplevel 1 $body} reason]} {
+        error "accepted, expected a failure matching \"$pattern\""
+    }
+    if {![regexp -nocase $pattern $reason]} {
+        error "reason \"$reason\" does not match \"$pattern\""
+    }
+}
+
+# i_out against the EMF with a fifth order in it, both signs of the second order; input
+# current e / 80, so 1 / 30 S at the pin
+case model_known_polynomial {
+    foreach {gm1 gm2 gm3} {-9.1e-3 -0.8e-3 0.5e-3 -9.1e-3 0.8e-3 -0.5e-3} {
+        set rows {}
+        for {set k -30} {$k <= 30} {incr k} {
+            set e [expr {$k * 0.005}]
+            lappend rows [list $e [expr {2.77e-3 + $gm1 * $e + $gm2 * $e ** 2 + $gm3 * $e ** 3 +
+                0.02 * $e ** 5}] [expr {$e / 80.0}]]
+        }
+        set path [file join $build model_polynomial.txt]
+        write_table $path {emf i_out i_in} $rows
+        set fitted [fit::transconductor $path]
+        relative gm1 [dict get $fitted gm1] $gm1 1e-3
+        relative gm2 [dict get $fitted gm2] $gm2 1e-3
+        relative gm3 [dict get $fitted gm3] $gm3 1e-3
+        relative gin [dict get $fitted gin] [expr {1 / 30.0}] 1e-6
+    }
+}
+
+# I/2 (1 +- tanh((vd - vos)/vs)), offsets of both signs
+case model_known_switch_pair {
+    foreach {vos vs} {7e-3 0.2 -4e-3 0.25} {
+        set rows {}
+        for {set k -150} {$k <= 150} {incr k} {
+            set vd [expr {$k * 0.002}]
+            set t [expr {tanh(($vd - $vos) / $vs)}]
+            lappend rows [list $vd [expr {1.4e-3 * (1 + $t)}] [expr {1.4e-3 * (1 - $t)}]]
+        }
+        set path [file join $build model_pair.txt]
+        write_table $path {vd i_plus i_minus} $rows
+        set fitted [fit::switch_pair $path]
+        near "vos (mV)" [expr {1e3 * [dict get $fitted vos]}] [expr {1e3 * $vos}] 0.05
+        relative vs [dict get $fitted vs] $vs 2e-3
+    }
+}
+
+# R21: the load bench reads RL as the slope, not V over I with M10's current in it
+case model_load_known_resistor {
+    set ::folder [file join $build model_load]
+    file delete -force $::folder
+    file mkdir $::folder
+    set load [fit_load [list [include [file join $cases model_header.sp]] \
+        [include [file join $cases model_load_known.sp]]] 1.8 1.8 2.73e-3]
+    relative rl_p [dict get $load rl_p] 321 1e-4
+    relative rl_n [dict get $load rl_n] 321 1e-4
+    relative cl_p [dict get $load cl_p] 2e-12 1e-3
+}
+
+case model_garbled_sweep {
+    set path [file join $build model_garbled.txt]
+    set good {}
+    for {set k -10} {$k <= 10} {incr k} {
+        lappend good [list [expr {$k * 0.01}] [expr {1e-3 * $k}] [expr {1e-4 * $k}]]
+    }
+    refused {missing sweep table} {fit::transconductor [file join $build absent.txt]}
+    write_table $path {emf i_out} [lrange $good 0 end]
+    refused {columns} {fit::transconductor $path}
+    write_table $path {emf i_out i_in} [lreplace $good 5 5 {-0.05 nan 1e-4}]
+    refused {not a number} {fit::transconductor $path}
+    write_table $path {emf i_out i_in} [lreplace $good 5 5 {-0.05 1e-3}]
+    refused {fields} {fit::transconductor $path}
+    write_table $path {emf i_out i_in} [lrange $good 0 3]
+    refused {fewer than} {fit::transconductor $path}
+    write_table $path {emf i_out i_in} [lreverse $good]
+    refused {does not rise} {fit::transconductor $path}
+    write_table $path {emf i_out i_in} [lrange $good 10 end]
+    refused {span zero} {fit::transconductor $path}
+    set channel [open $path w]
+    puts $channel "rl_p = 321\nrl_p = 322\nrl_n = 3x1"
+    close $channel
+    refused {2 lines} {fit::read_figures $path rl_p}
+    refused {not a number} {fit::read_figures $path rl_n}
+    refused {0 lines} {fit::read_figures $path cl_p}
+}
+
+# ngspice runs an N line with too few nodes without a word
+case model_instance_nodes {
+    check_instance "ndut rfp rfn lop lon ifp ifn vdd 0 lasmira_fit"
+    refused {7 nodes} {check_instance "ndut rfp rfn lop lon ifp ifn vdd lasmira_fit"}
+    refused {not one} {check_instance "* no model here"}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > $missed}]

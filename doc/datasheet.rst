@@ -1,0 +1,382 @@
+Lasmira datasheet
+=================
+
+Lasmira is a linearized double-balanced downconversion mixer in SKY130 for the direct-conversion
+receiver of a multi-band IoT radio. A common-gate transconductor turns the RF port's voltage into
+current, and an auxiliary common-gate device (M5) at the input device's drain cancels the cubic
+term of the current that reaches the Gilbert quad (derivative superposition). PMOS bleeders at
+the transconductor and current sources at the IF keep the quad's current high and the load's drop
+low. A resistive load drives the baseband input. A cascode constant-gm bias with start-up devices
+sets every current, and a mode pin turns the auxiliary path and part of the input and bleeders off
+for low power.
+
+Block diagram
+-------------
+
+::
+
+               +------------------------------- lasmira --------------------------------+
+     RF port   |  rfp/rfn  +-----------+  op/on  +-----+  sp/sn  +-------------+  ifp/ifn |  baseband
+     ----------+---------->| gm        |-------->| lpk |-------->| quad        |----------+--> input
+               |           | M1a/M1b   |         +-----+         | 4 switches  |    ^     |
+               |           | M3, M5    |                         +-------------+    |     |
+     LO port   |  lop/lon  | M9a/M9b   |                            ^ gp/gn         |     |
+     ----------+--------+  +-----------+                            |          +---------+ |
+               |        +-->[ lo_ac: 2 pF couplers, gate resistors to vlo ]     | load    | |
+               |           [ bias: cascode constant-gm, start-up, replicas ]    | RL, CL, | |
+               |              -> vg1 vg3 vg5 vbp vlo                            | M10a/b  | |
+               |                                                                +---------+ |
+     mode -----+---------->[ mode: inverter and gate switches ] -> vg1h vg5h vbph          |
+               +------------------------------------------------------------------------+
+
+lasmira_gm and lasmira_quad are drawn. The peaking inductor (lpk) is a lumped model with a Q of 10
+at 2.4 GHz and is not part of the drawn core.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - kind
+     - use
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, substrate at vss
+   * - rfp, rfn
+     - RF in
+     - common-gate sources at 0 V DC; the balun's grounded centre tap returns the DC current
+   * - lop, lon
+     - LO in
+     - AC-coupled inside (2 pF and a gate resistor to vlo a side)
+   * - ifp, ifn
+     - baseband out
+     - DC at vdd less the load's drop (about 0.49 V at tt); drives a high-impedance baseband input
+   * - mode
+     - CMOS in
+     - 1 for high-linearity mode, 0 for low-power mode; a weak pull-down makes an open pin
+       low-power
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - condition
+     - value
+   * - supply
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 85 C
+   * - RF
+     - 0.8 to 2.5 GHz, from a 50 ohm a side differential port
+   * - baseband
+     - up to 20 MHz
+   * - LO
+     - 3.5 dBm available from a 100 ohm differential source (0.669 V peak open-circuit a side)
+   * - baseband load (as in the benches)
+     - 10 kohm differential and 1 pF a side to vss
+   * - high-linearity mode (mode = 1)
+     - every device on; the binding rows are in this mode unless they say otherwise
+   * - low-power mode (mode = 0)
+     - M1b, M5, M9b and M10b off; three quarters of the bleeder and of the IF sources stay on
+
+Results
+-------
+
+The limits are the specification's, and the rows from headroom on are the project's own. Rows
+ending in ``_lp`` are in low-power mode, the headroom, v2_pole and mode_settle rows cover both
+modes, and the others are in high-linearity mode. lasmira_gm and lasmira_quad are extracted from their layouts
+(capacitance only) in every bench that holds them.
+
+.. results: written by tools/datasheet_table.tcl
+
+Written by tools/datasheet_table.tcl (``make datasheet``) from the spec/values.csv of
+``signoff run signoff/lasmira.toml``, as ``.ci/run`` ran it on a clean clone of commit
+553a548 on 2026-12-24 (CI wall time 481 s). Each figure is the worst at that corner over the
+row's points and mismatch seeds. A dash (—) marks a corner where the row does not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - from
+   * - function_tt
+     - at least 5 dB
+     - 12.1
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - cg_0g9_hl
+     - at least 5 dB
+     - 12.2
+     - 13.1
+     - 12.4
+     - 11.4
+     - 8.59
+     - extracted gm and quad, the rest schematic
+   * - cg_2g4_hl
+     - at least 5 dB
+     - 12.1
+     - 13.0
+     - 12.2
+     - 11.3
+     - 8.46
+     - extracted gm and quad, the rest schematic
+   * - cg_0g9_lp
+     - at least 5 dB
+     - 12.6
+     - 13.2
+     - 12.6
+     - 11.9
+     - 9.34
+     - extracted gm and quad, the rest schematic
+   * - cg_2g4_lp
+     - at least 5 dB
+     - 12.4
+     - 12.9
+     - 12.2
+     - 11.8
+     - 9.06
+     - extracted gm and quad, the rest schematic
+   * - iip3_hl
+     - at least 0 dBm
+     - 7.37
+     - 3.94
+     - 4.28
+     - 7.36
+     - 10.9
+     - extracted gm and quad, the rest schematic
+   * - iip3_mismatch
+     - at least 0 dBm
+     - 6.08 (worst of 6 seeds)
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - iip3_tt_stretch
+     - at least 6 dBm (stretch)
+     - 7.37
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - iip2_model
+     - at least 40 dBm
+     - not measured
+     - —
+     - —
+     - —
+     - —
+     - model, not measured: the Verilog-A model and its bench model_iip2 are not built yet
+   * - s11_hl
+     - at most -7 dB
+     - -11.9
+     - -13.4
+     - -14.4
+     - -10.4
+     - -12.5
+     - extracted gm and quad, the rest schematic
+   * - power_hl
+     - at most 19 mW
+     - 15.1
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - power_lp
+     - at most 15 mW
+     - 11.6
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - startup
+     - at most 2 us
+     - 0.419 (worst of 4 points)
+     - 0.502 (worst of 4 points)
+     - 0.502 (worst of 4 points)
+     - 0.348 (worst of 4 points)
+     - 0.348 (worst of 4 points)
+     - extracted gm and quad, the rest schematic
+   * - startup_mismatch
+     - at most 2 us
+     - 0.458 (worst of 12 seeds)
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - bias_loop_gain
+     - at most 0.8 V/V
+     - 0.604
+     - 0.572
+     - 0.613
+     - 0.591
+     - 0.635
+     - schematic
+   * - model_cg_error
+     - at most 1 dB
+     - not measured
+     - —
+     - —
+     - —
+     - —
+     - model, not measured: the Verilog-A model and its bench model_agree are not built yet
+   * - nf_dsb_estimate
+     - at most 14 dB (stretch)
+     - 8.98
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - headroom
+     - at least 50 mV
+     - 127 (worst of 2 points)
+     - 66.5 (worst of 2 points)
+     - 86.3 (worst of 2 points)
+     - 135 (worst of 2 points)
+     - 128 (worst of 2 points)
+     - extracted gm and quad, the rest schematic
+   * - headroom_mismatch
+     - at least 50 mV
+     - 84.8 (worst of 2 points by 6 seeds)
+     - —
+     - —
+     - —
+     - —
+     - extracted gm and quad, the rest schematic
+   * - aux_cubic_null
+     - at least 6 dB
+     - 18.7
+     - 9.20
+     - 18.5
+     - 13.4
+     - 10.5
+     - extracted gm and quad, the rest schematic
+   * - v2_pole
+     - at least 10 GHz
+     - 14.0 (worst of 2 points)
+     - 12.1 (worst of 2 points)
+     - 10.9 (worst of 2 points)
+     - 18.8 (worst of 2 points)
+     - 15.0 (worst of 2 points)
+     - extracted gm and quad, the rest schematic
+   * - cg_2g4_hl_ff_hot_low_supply
+     - at least 5 dB
+     - —
+     - —
+     - —
+     - —
+     - 7.93
+     - extracted gm and quad, the rest schematic
+   * - iip3_ff_hot_low_supply
+     - at least 0 dBm
+     - —
+     - —
+     - —
+     - —
+     - 9.97
+     - extracted gm and quad, the rest schematic
+   * - headroom_ff_hot_low_supply
+     - at least 50 mV
+     - —
+     - —
+     - —
+     - —
+     - 58.5 (worst of 2 points)
+     - extracted gm and quad, the rest schematic
+   * - mode_settle
+     - at most 1 us
+     - 0.108
+     - 0.187
+     - 0.121
+     - 0.0991
+     - 0.0906
+     - extracted gm and quad, the rest schematic
+
+.. end of results
+
+The same CI run signs off the drawn cells on their own, extracted, at tt, ss_hot and ff_cold. The
+v2 pole of lasmira_gm alone is 15.0 GHz or more (ss_hot, limit 10 GHz) and the capacitance at sp
+of lasmira_quad is 71.2 fF or less (ss_hot, limit 104.5 fF).
+
+The crossings outside the locked corners were run once with ``make crossings``. One misses the
+headroom row: slow transistors at 85 C and 1.62 V with low poly resistance, where M3 keeps -16 mV
+in low-power mode and -6 mV in high-linearity mode (design notes, section Crossings). It stands in
+the pending list of the sign-off.
+
+Curves
+------
+
+``make curves`` draws these with tools/curves.tcl.
+
+.. figure:: img/cg_vs_rf.png
+
+   Conversion gain against RF frequency (extracted gm and quad, the rest schematic; run named in
+   the figure).
+
+.. figure:: img/iip3_vs_lo.png
+
+   IIP3 against LO frequency (extracted gm and quad, the rest schematic; run named in the figure).
+
+.. figure:: img/s11_vs_f.png
+
+   S11 against frequency, LO held (extracted gm and quad, the rest schematic; run named in the
+   figure).
+
+.. figure:: img/spread.png
+
+   Spread over corners and mismatch seeds (extracted gm and quad, the rest schematic; run named in
+   the figure).
+
+.. figure:: img/iip2_seeds.png
+
+   IIP2 of each mismatch seed at 1.62 V (Verilog-A model; run named in the figure).
+
+.. figure:: img/noise_estimate.png
+
+   DSB noise figure against baseband frequency, an estimate from .noise with the switches held and
+   not a periodic noise analysis (extracted gm and quad, the rest schematic; run named in the
+   figure).
+
+The layouts, drawn by tools/layout_png.py from the built GDS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lasmira_gm (39.0 by 34.2 um)
+     - lasmira_quad (306 um\ :sup:`2`)
+   * - .. image:: img/lasmira_gm.png
+     - .. image:: img/lasmira_quad.png
+
+Not measured
+------------
+
+- No periodic steady-state or periodic noise analysis was run, because ngspice has none. Gain and
+  IIP3 come from transients, S11 from a small-signal analysis with the LO held, and the noise
+  figure is an estimate from .noise with the switches held.
+- No inductance was extracted. The peaking inductor is a lumped model with a Q of 10.
+- Only lasmira_gm and lasmira_quad are drawn and extracted, and their extraction is capacitance
+  only. The other blocks are schematics with estimated wire loads.
+- IIP2 comes from the Verilog-A model only, and the model and its agreement with the transistors
+  are still pending (rows iip2_model and model_cg_error above).
+- No ESD, package or bond wire is modelled.
+- No silicon has been measured.

@@ -1,0 +1,151 @@
+Written by tools/curves.tcl (``make curves``) on 2026-12-24 02:12 UTC, commit 553a548+changes; edits are overwritten.
+
+Datasheet curves
+================
+
+Each figure in ``doc/img/`` names its run, commit and source in its footer. The runs use
+``build/curves/lasmira_curves.toml``, which includes ``signoff/lasmira.toml`` and adds the
+curve benches: cg_rf and iip3_lo run the ``cg`` and ``iip3`` decks without the project's
+rows, s11_sweep and noise_sweep the decks in ``benches/curves/``. No mismatch in these runs.
+
+cg_vs_rf.png
+------------
+
+Conversion gain, differential baseband at 20 MHz over differential RF at the matched port.
+
+- Run: ``signoff sim build/curves/lasmira_curves.toml cg_rf --corner tt --at frf=0.8e9,0.9e9,1.2e9,1.5e9,1.8e9,2.1e9,2.4e9,2.5e9 --at hl=1,0 --samples 0 -j 3 --out build/curves/cg_rf``, 553a548+changes, 2026-12-24 02:04 UTC, 98 s
+- Run: ``signoff sim build/curves/lasmira_curves.toml cg_rf --corner ss_cold,ff_hot --at frf=0.8e9,0.9e9,1.2e9,1.5e9,1.8e9,2.1e9,2.4e9,2.5e9 --at hl=1 --samples 0 -j 3 --out build/curves/cg_rf_corners``, 553a548+changes, 2026-12-24 02:06 UTC, 96 s
+- Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
+
+========  ==========  ==========  ===============  ==============
+RF (GHz)  tt HL (dB)  tt LP (dB)  ss_cold HL (dB)  ff_hot HL (dB)
+========  ==========  ==========  ===============  ==============
+0.8       12.22       12.56       13.12            8.60
+0.9       12.22       12.55       13.11            8.59
+1.2       12.20       12.53       13.10            8.56
+1.5       12.18       12.50       13.07            8.54
+1.8       12.16       12.46       13.04            8.52
+2.1       12.13       12.42       13.01            8.49
+2.4       12.10       12.37       12.96            8.46
+2.5       12.09       12.35       12.95            8.45
+========  ==========  ==========  ===============  ==============
+
+iip3_vs_lo.png
+--------------
+
+IIP3 referred to available power at the RF port, IF output.
+
+- Run: ``signoff sim build/curves/lasmira_curves.toml iip3_lo --corner tt --at flo=0.8e9,1.12e9,1.44e9,1.76e9,2.08e9,2.4e9 --samples 0 -j 3 --out build/curves/iip3_lo``, 553a548+changes, 2026-12-24 02:07 UTC, 175 s
+- Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
+
+========  ==========
+LO (GHz)  IIP3 (dBm)
+========  ==========
+0.8       8.41
+1.12      8.30
+1.44      8.15
+1.76      7.94
+2.08      7.67
+2.4       7.37
+========  ==========
+
+s11_vs_f.png
+------------
+
+S11 of the 100 ohm differential port, small signal, LO held (one switch of each pair on); 18
+points, every other one below.
+
+- Run: ``signoff sim build/curves/lasmira_curves.toml s11_sweep --corner tt --at hl=1,0 --samples 0 -j 3 --out build/curves/s11_sweep``, 553a548+changes, 2026-12-24 02:10 UTC, 3 s
+- Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
+
+=======  =======  =======
+f (GHz)  HL (dB)  LP (dB)
+=======  =======  =======
+0.80     -12.01   -18.68
+1.00     -12.07   -19.05
+1.20     -12.09   -19.19
+1.40     -12.09   -19.20
+1.60     -12.08   -19.12
+1.80     -12.06   -18.99
+2.00     -12.03   -18.82
+2.20     -12.00   -18.62
+2.40     -11.96   -18.41
+2.50     -11.94   -18.29
+=======  =======  =======
+
+noise_estimate.png
+------------------
+
+Estimate only: DSB noise figure from .noise with the switches held (one of each pair on), not a
+periodic noise analysis. The RF side is referred at 2.4 GHz through the held gain; the load's
+noise (RL, M10) at each baseband frequency through 8/pi^2 of the held power gain, as
+benches/noise.sp does at 10 and 1 MHz. Flicker noise of the switches and the transconductor is
+left out, as the RF side is taken at 2.4 GHz. 24 points from 0.1 to 20 MHz, 10 a decade; some
+below.
+
+- Run: ``signoff sim build/curves/lasmira_curves.toml noise_sweep --corner tt --at hl=1,0 --samples 0 -j 3 --out build/curves/noise_sweep``, 553a548+changes, 2026-12-24 02:10 UTC, 3 s
+- Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
+
+=======  =======  =======
+f (MHz)  HL (dB)  LP (dB)
+=======  =======  =======
+0.1      14.62    11.62
+0.1995   12.64    9.76
+0.5012   10.77    8.05
+1        9.92     7.30
+1.995    9.43     6.87
+5.012    9.10     6.59
+10       8.98     6.49
+19.95    8.92     6.44
+=======  =======  =======
+
+spread.png
+----------
+
+Spread of IIP3 (five corners and the mismatch seeds at tt) and of conversion gain (five corners,
+both modes) from a CI run's ``spec/values.csv``
+(/tmp/ci4/lasmira/build/signoff/lasmira/spec/values.csv).
+
+- Run: ``signoff run lasmira (verdict OPEN)``, 553a548, 2026-12-24 01:37 UTC
+- Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
+
+=============  =============================  =====  ====
+row            where                          value  unit
+=============  =============================  =====  ====
+iip3_hl        tt                             7.37   dBm
+iip3_hl        ss_cold                        3.94   dBm
+iip3_hl        ss_hot                         4.28   dBm
+iip3_hl        ff_cold                        7.36   dBm
+iip3_hl        ff_hot                         10.93  dBm
+iip3_mismatch  tt sample 1                    6.92   dBm
+iip3_mismatch  tt sample 2                    7.63   dBm
+iip3_mismatch  tt sample 3                    6.08   dBm
+iip3_mismatch  tt sample 4                    7.28   dBm
+iip3_mismatch  tt sample 5                    7.48   dBm
+iip3_mismatch  tt sample 6                    7.08   dBm
+cg_0g9_hl      tt frf=900000000.0 hl=1        12.22  dB
+cg_0g9_hl      ss_cold frf=900000000.0 hl=1   13.11  dB
+cg_0g9_hl      ss_hot frf=900000000.0 hl=1    12.39  dB
+cg_0g9_hl      ff_cold frf=900000000.0 hl=1   11.42  dB
+cg_0g9_hl      ff_hot frf=900000000.0 hl=1    8.59   dB
+cg_2g4_hl      tt frf=2400000000.0 hl=1       12.10  dB
+cg_2g4_hl      ss_cold frf=2400000000.0 hl=1  12.96  dB
+cg_2g4_hl      ss_hot frf=2400000000.0 hl=1   12.18  dB
+cg_2g4_hl      ff_cold frf=2400000000.0 hl=1  11.34  dB
+cg_2g4_hl      ff_hot frf=2400000000.0 hl=1   8.46   dB
+cg_0g9_lp      tt frf=900000000.0 hl=0        12.55  dB
+cg_0g9_lp      ss_cold frf=900000000.0 hl=0   13.17  dB
+cg_0g9_lp      ss_hot frf=900000000.0 hl=0    12.61  dB
+cg_0g9_lp      ff_cold frf=900000000.0 hl=0   11.92  dB
+cg_0g9_lp      ff_hot frf=900000000.0 hl=0    9.34   dB
+cg_2g4_lp      tt frf=2400000000.0 hl=0       12.37  dB
+cg_2g4_lp      ss_cold frf=2400000000.0 hl=0  12.95  dB
+cg_2g4_lp      ss_hot frf=2400000000.0 hl=0   12.23  dB
+cg_2g4_lp      ff_cold frf=2400000000.0 hl=0  11.81  dB
+cg_2g4_lp      ff_hot frf=2400000000.0 hl=0   9.06   dB
+=============  =============================  =====  ====
+
+Not made
+--------
+
+- iip2_seeds.png: /tmp/ci4/lasmira/build/signoff/lasmira/spec/values.csv has no row iip2_model, so the IIP2 of the seeds cannot be drawn

@@ -1,0 +1,67 @@
+// lasmira: behavioural model of the mixer, one side of the transconductor and one switch
+// pair a side, for the long spectra and IIP2. Parameters come from model/run.tcl's DC
+// benches of the transistors (lasmira_gm, lasmira_quad, lasmira_load) at each corner and seed.
+// Continuous-time only: OpenVAF compiles cross, timer and transition but gets them wrong.
+
+`include "disciplines.vams"
+
+module lasmira(rfp, rfn, lop, lon, ifp, ifn, vdd, vss);
+    inout rfp, rfn, lop, lon, ifp, ifn, vdd, vss;
+    electrical rfp, rfn, lop, lon, ifp, ifn, vdd, vss;
+
+    // source resistance the transfer was fitted through
+    parameter real rs = 50 from (0:inf);
+
+    // input conductance a side
+    parameter real gin_p = 0.02 from (0:inf);
+    parameter real gin_n = 0.02 from (0:inf);
+
+    // signal current into the quad a side against the source EMF: gm1 e + gm2 e^2 + gm3 e^3.
+    // The bias currents are left out, so the IF nodes sit at vdd.
+    parameter real gm1_p = -7e-3;
+    parameter real gm2_p = 0;
+    parameter real gm3_p = 0;
+    parameter real gm1_n = -7e-3;
+    parameter real gm2_n = 0;
+    parameter real gm3_n = 0;
+
+    // switch pairs: offset and width of the commutation, against V(lop, lon)
+    parameter real vos_p = 0;
+    parameter real vs_p = 0.05 from (0:inf);
+    parameter real vos_n = 0;
+    parameter real vs_n = 0.05 from (0:inf);
+
+    // load a side
+    parameter real rl_p = 325 from (0:inf);
+    parameter real rl_n = 325 from (0:inf);
+    parameter real cl_p = 2e-12 from [0:inf);
+    parameter real cl_n = 2e-12 from [0:inf);
+
+    real e_p, e_n, i_p, i_n, t_p, t_n;
+
+    analog begin
+        // input: a conductance a side; the source EMF recovered from the pin voltage
+        I(rfp, vss) <+ gin_p * V(rfp, vss);
+        I(rfn, vss) <+ gin_n * V(rfn, vss);
+        e_p = V(rfp, vss) * (1 + rs * gin_p);
+        e_n = V(rfn, vss) * (1 + rs * gin_n);
+
+        // transconductor a side
+        i_p = gm1_p * e_p + gm2_p * e_p * e_p + gm3_p * e_p * e_p * e_p;
+        i_n = gm1_n * e_n + gm2_n * e_n * e_n + gm3_n * e_n * e_n * e_n;
+
+        // commutation; the LO pins high steer side p to ifp and side n to ifn
+        t_p = tanh((V(lop, lon) - vos_p) / vs_p);
+        t_n = tanh((V(lop, lon) - vos_n) / vs_n);
+
+        // quad currents drawn from the IF nodes
+        I(ifp, vss) <+ i_p * (1 + t_p) / 2 + i_n * (1 - t_n) / 2;
+        I(ifn, vss) <+ i_p * (1 - t_p) / 2 + i_n * (1 + t_n) / 2;
+
+        // load
+        I(vdd, ifp) <+ V(vdd, ifp) / rl_p;
+        I(vdd, ifn) <+ V(vdd, ifn) / rl_n;
+        I(ifp, vss) <+ cl_p * ddt(V(ifp, vss));
+        I(ifn, vss) <+ cl_n * ddt(V(ifn, vss));
+    end
+endmodule

@@ -53,6 +53,8 @@ IF sources off).
 
 ## Results
 
+The [datasheet](doc/datasheet.rst) gives every row at each corner, with curves and the layouts.
+
 The table below is written by `tools/results_table.tcl` from the `spec/values.csv` of the
 `signoff run signoff/lasmira.toml` that `.ci/run` made on a clean clone of commit f9ea702 (2026-12-24, 375 s on 8 cores). The transconductor
 and the quad are simulated as extracted from their layouts (capacitance only) wherever a bench

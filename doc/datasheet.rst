@@ -323,6 +323,20 @@ headroom row: slow transistors at 85 C and 1.62 V with low poly resistance, wher
 in low-power mode and -6 mV in high-linearity mode (design notes, section Crossings). It stands in
 the pending list of the sign-off.
 
+Model
+-----
+
+``model/lasmira.va`` (Verilog-A, compiled with OpenVAF) is a behavioural model of the mixer for
+the long spectra and IIP2. A side, it holds the input conductance, the signal current into the
+quad as a cubic in the source EMF, a tanh commutation a switch pair with its offset, and the IF
+node's resistance and capacitance. ``model/run.tcl`` fits it at each corner and mismatch seed from
+DC benches of the transistors (the gm and quad extracted) and then runs it; the design notes,
+section Model, give the benches. Its ports are those of the mixer less the mode pin (it models
+high-linearity mode): rfp, rfn, lop, lon, ifp, ifn, vdd, vss. Its conversion gain at tt is 0.55
+dB over the transistors' (row model_cg_error). It leaves out the RF frequency dependence and the
+switch pairs' drain conductance while both switches conduct, so its IIP3 (+21 dBm at tt) is far
+above the mixer's and is not quoted as the mixer's.
+
 Curves
 ------
 
@@ -376,7 +390,7 @@ Not measured
 - No inductance was extracted. The peaking inductor is a lumped model with a Q of 10.
 - Only lasmira_gm and lasmira_quad are drawn and extracted, and their extraction is capacitance
   only. The other blocks are schematics with estimated wire loads.
-- IIP2 comes from the Verilog-A model only, and the model and its agreement with the transistors
-  are still pending (rows iip2_model and model_cg_error above).
+- IIP2 comes from the Verilog-A model only (row iip2_model); no transistor-level IIP2 was run.
+  The model's IIP3 is not the mixer's (see Model).
 - No ESD, package or bond wire is modelled.
 - No silicon has been measured.

@@ -115,6 +115,28 @@ Corner work and layout
      - Magic's Tcl name space and its search path
      - Whole-word proc names, a fresh folder per cell (the Makefile's rule), every pad strapped
 
+Model fit
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The model's conversion gain read 1.21 dB over the transistors' at tt (``model_agree``,
+       load bench with M10 off, IF resistance 325.5 ohm a side)
+     - M10's output resistance, about 3.9 kohm a side, is in parallel with RL in the mixer
+     - The load bench runs M10 at the mixer's operating point and takes the slope between two
+       currents about the quad's current (299.7 ohm at tt); the error is 0.55 dB
+   * - ``fault_load_rl_long`` (one RL 10% long) is not caught by ``iip2_model``
+     - The transconductor's second-order term is small (-0.33 mS/V against -9.1 mS at tt), so
+       the common-mode IM2 current that RL's mismatch turns differential is about 1 uA a side
+     - Not mended, since the design is not made weaker to catch a fault; see Model below and
+       ``doc/records/iip2_faults.rst``. ``fault_load_rl_narrow`` (one RL at the kit's next width
+       down) is caught
+
 First cut
 ~~~~~~~~~
 
@@ -210,6 +232,49 @@ on its own current) sets the figure. On the IF output the shares read larger (5.
 at ss_hot, 9.7 dB at ff_hot) because turning M5 off also moves its 0.58 mA into M3 and RL, which
 lowers the IF node by about 0.19 V and costs the switches Vds; those output figures are not the aux
 path's alone.
+
+Model
+-----
+
+``model/lasmira.va`` holds, a side, the input conductance, the signal current into the quad as
+gm1 e + gm2 e^2 + gm3 e^3 against the source EMF e (recovered from the pin voltage as
+v (1 + 50 gin)), a commutation tanh((V(lop, lon) - vos)/vs) a switch pair, and the IF node's
+resistance and capacitance. ``model/run.tcl`` fits it at each corner and seed from three DC
+benches run with that corner's header and cells (gm and quad extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - bench
+     - what it gives
+   * - ``model/gm_sweep.sp``
+     - the whole mixer in HL, LO at rest, one side's EMF from -150 to +150 mV through 50 ohm; a
+       fit of degree five, so the fifth order does not bias gm3; also the operating point
+   * - ``model/quad_offset.sp``
+     - the quad alone at the operating point's gate bias, IF voltage and current, gate difference
+       swept over +-300 mV; vos where a pair's currents are equal, vs from the slope there
+   * - ``model/load.sp``
+     - the load alone with M10 at its operating point; the resistance is the slope between two
+       currents 0.2 mA apart about the quad's current, and CL the admittance at 20 MHz (R21)
+
+At tt and 1.8 V (``signoff sim signoff/lasmira.toml model_agree --corner tt``, commit a582b99)
+the fit gives gm1 = -9.15 mS, gm2 = -0.33 mS/V, gm3 = 0.48 mS/V^2, 30.0 ohm at the input, vs =
+232 mV and 299.7 ohm at the IF. The model's conversion gain at 2.4 GHz is 12.65 dB against the
+transistors' 12.10 dB, 0.55 dB over. What the model leaves out is the pair's drain conductance
+while both switches conduct: with the LO at rest the whole mixer's IF reads 191 ohm differential
+against 599 ohm for the load alone, and that loads the IF near each crossing.
+
+The model's IIP2 (``model_iip2``, twelve seeds at tt and 1.62 V) is +44.6 dBm at its worst seed
+and up to +73 dBm. The IM2 at 3 MHz comes from gm2's common-mode current, about 1 uA a side,
+turned differential by the seed's IF resistance mismatch (sigma 4 to 5 ohm) and the pairs'
+offsets (sigma 2 to 3 mV). With gm2 this small, one RL 10% long moves the worst seed's IIP2 to
++48.0 dBm (ifp side) or +42.3 dBm (ifn side), and switches of half width to +41.3 dBm, all above
+the limit; one RL at the kit's next width down (w 1.41 um, twice the resistance) gives +26.9 dBm
+(``doc/records/iip2_faults.rst``). The model's IIP3 is not the mixer's: its transconductor is the
+DC polynomial, which misses v2's pole, the junction capacitance and the quad's commutation
+against the signal current that set IIP3 at 2.4 GHz (+21 dBm from the model at tt against +7.4 dBm
+from the transistors; ``doc/records/model_spectra.rst``).
 
 Budgets at the other corners
 ----------------------------

@@ -179,7 +179,7 @@ proc agree {card} {
 }
 
 # The model's two tones at LO + df1 and LO + df2 through tools/imd.tcl; returns its figures
-proc two_tone {card name flo order df1 df2} {
+proc two_tone {card name flo order df1 df2 {keep 1}} {
     set channel [open [file join $::root model two_tone.sp] r]
     set text [read $channel]
     close $channel
@@ -200,6 +200,9 @@ proc two_tone {card name flo order df1 df2} {
             error "imd.tcl printed an unparsed line: $line"
         }
     }
+    if {!$keep} {
+        file delete $name.pos.raw $name.neg.raw
+    }
     set figure [expr {$order == 2 ? "iip2_dbm" : "iip3_dbm"}]
     foreach key [list $figure p1_dbv p_im_dbv] {
         if {![dict exists $figures $key]} {
@@ -217,19 +220,20 @@ proc iip2 {card} {
     puts "iip2_im2_dbv = [dict get $figures p_im_dbv]"
 }
 
-# Long spectra for the records (make spectra): IIP2 (10 and 13 MHz) and IIP3 (20 and 30 MHz)
-# at LO from 0.8 to 2.5 GHz in 0.1 GHz steps, written to spectra.txt in the run folder
+# Long spectra for the records (make spectra): IIP2 (10 and 13 MHz) at LO from 0.8 to 2.5
+# GHz in 0.1 GHz steps, written to spectra.txt in the run folder, and the model's IIP3 (20
+# and 30 MHz) at 2.4 GHz
 proc spectra {card} {
     set channel [open spectra.txt w]
-    puts $channel "lo_ghz iip2_dbm iip3_dbm p1_dbv"
+    puts $channel "lo_ghz iip2_dbm p1_dbv"
     for {set k 8} {$k <= 25} {incr k} {
-        set flo [expr {$k * 1e8}]
-        set second [two_tone $card lo${k}_iip2 $flo 2 10e6 13e6]
-        set third [two_tone $card lo${k}_iip3 $flo 3 20e6 30e6]
-        puts $channel [format "%.1f %.3f %.3f %.3f" [expr {$k / 10.0}] [dict get $second iip2_dbm] \
-            [dict get $third iip3_dbm] [dict get $third p1_dbv]]
+        set second [two_tone $card lo${k}_iip2 [expr {$k * 1e8}] 2 10e6 13e6 0]
+        puts $channel [format "%.1f %.3f %.3f" [expr {$k / 10.0}] [dict get $second iip2_dbm] \
+            [dict get $second p1_dbv]]
     }
     close $channel
+    set third [two_tone $card lo24_iip3 2.4e9 3 20e6 30e6 0]
+    puts "model_iip3_dbm = [dict get $third iip3_dbm]"
     puts "spectra_points = 18"
 }
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# The model's long spectra, too long for CI: IIP2 and IIP3 against LO frequency for each of
-# the twelve seeds of iip2_model (tt, 1.62 V), the model fitted to that seed's transistors
-# (model/run.tcl spectra). Written to doc/records/model_spectra.rst, failed seeds too.
+# The model's long spectra, too long for CI: IIP2 against LO frequency for each of the twelve
+# seeds of iip2_model (tt, 1.62 V), the model fitted to that seed's transistors, and the
+# model's IIP3 at 2.4 GHz (model/run.tcl spectra). Written to doc/records/model_spectra.rst,
+# failed seeds too.
 # usage: tclsh model/spectra.tcl
 
 package require Tcl 8.6
@@ -25,29 +26,31 @@ if {[exec git status --porcelain -- model spice layout benches signoff] ne {}} {
 }
 file delete -force $out
 set started [clock seconds]
-# signoff sim exits non-zero on a missed row; each corner's table is read below, and a
-# missing one is a failure of that corner
+# signoff sim exits non-zero on a missed row; each seed's table is read below, and a missing
+# one is a failure of that seed
 catch {exec signoff sim $config model_spectra --corner tt --at vdd=1.62 --samples $seeds -j 3 \
     --out $out 2>@1} output
 set seconds [expr {[clock seconds] - $started}]
 
 set path doc/records/model_spectra.rst
 set channel [open $path w]
-set title "Model spectra against LO frequency"
-puts $channel "$title\n[string repeat = [string length $title]]\n"
-puts $channel "Written by model/spectra.tcl (make spectra) from one signoff sim run of commit $commit"
-puts $channel "([clock format $started -format %Y-%m-%d -gmt 1], $seconds s). For each of the $seeds mismatch seeds of"
-puts $channel "iip2_model (tt, 1.62 V, HL) the Verilog-A model is fitted to that seed's transistors"
-puts $channel "(lasmira_gm and lasmira_quad extracted, the rest schematic), then run at each LO: IIP2"
-puts $channel "with tones at LO + 10 and + 13 MHz, IIP3 with tones at LO + 20 and + 30 MHz, -20 dBm a"
-puts $channel "tone. The figures are the model's. Its transconductor is the DC polynomial, so its IIP3"
-puts $channel "leaves out what sets the transistors' IIP3 at 2.4 GHz (v2's pole, the junction"
-puts $channel "capacitance at v2 and op, the quad's commutation against the signal current) and reads"
-puts $channel "far higher than the transistors' iip3 bench; it is here for the model's own record, not"
-puts $channel "as the mixer's IIP3.\n"
+puts $channel [format {Model spectra against LO frequency
+==================================
 
-# lo -> list of {seed iip2 iip3}
+Written by model/spectra.tcl (make spectra) from one signoff sim run of commit %s
+(%s, %d s). For each of the %d mismatch seeds of iip2_model (tt, 1.62 V, HL) the Verilog-A
+model is fitted to that seed's transistors (lasmira_gm and lasmira_quad extracted, the rest
+schematic), then run at each LO with tones at LO + 10 and + 13 MHz, -20 dBm a tone. The
+figures are the model's. The last column is the model's IIP3 at a 2.4 GHz LO (tones at LO +
+20 and + 30 MHz). Its transconductor is the DC polynomial, so that IIP3 leaves out what sets
+the transistors' IIP3 at 2.4 GHz (v2's pole, the junction capacitance at v2 and op, the quad's
+commutation against the signal current) and reads far higher than the iip3 bench; it is here
+for the model's own record, not as the mixer's IIP3.
+} $commit [clock format $started -format %Y-%m-%d -gmt 1] $seconds $seeds]
+
+# lo -> list of {seed iip2}; seed -> model IIP3
 set points [dict create]
+set third [dict create]
 set failed {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     set table [file join $out spec model_spectra tt_vdd_1.62_sample_$seed spectra.txt]
@@ -57,16 +60,25 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
         set lines [split [string trim [read $data]] \n]
         close $data
     }
-    if {[llength $lines] != 19 || [lindex $lines 0] ne "lo_ghz iip2_dbm iip3_dbm p1_dbv"} {
+    set log [file join [file dirname $table] command.log]
+    set iip3 {}
+    if {[file isfile $log]} {
+        set data [open $log r]
+        regexp -line {^model_iip3_dbm = (\S+)$} [read $data] -> iip3
+        close $data
+    }
+    if {[llength $lines] != 19 || [lindex $lines 0] ne "lo_ghz iip2_dbm p1_dbv" ||
+            ![string is double -strict $iip3]} {
         lappend failed $seed
         continue
     }
+    dict set third $seed $iip3
     foreach line [lrange $lines 1 end] {
-        if {[llength $line] != 4} {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]]} {
             error "$table: unparsed line '$line'"
         }
-        lassign $line lo iip2 iip3
-        dict lappend points $lo [list $seed $iip2 $iip3]
+        lassign $line lo iip2
+        dict lappend points $lo [list $seed $iip2]
     }
 }
 
@@ -79,15 +91,16 @@ if {$failed ne {}} {
 }
 if {[dict size $points]} {
     puts $channel ".. list-table::\n   :header-rows: 1\n"
-    puts $channel "   * - LO (GHz)\n     - worst IIP2 (dBm)\n     - its seed\n     - median IIP2 (dBm)\n     - worst IIP3 (dBm)"
+    puts $channel "   * - LO (GHz)\n     - worst IIP2 (dBm)\n     - its seed\n     - median IIP2 (dBm)"
     dict for {lo entries} $points {
         set by_iip2 [lsort -real -index 1 $entries]
         set worst [lindex $by_iip2 0]
         set median [lindex $by_iip2 [expr {[llength $by_iip2] / 2}] 1]
-        set iip3 [lindex [lsort -real -index 2 $entries] 0 2]
-        puts $channel "   * - $lo\n     - [lindex $worst 1]\n     - [lindex $worst 0]\n     - $median\n     - $iip3"
+        puts $channel "   * - $lo\n     - [lindex $worst 1]\n     - [lindex $worst 0]\n     - $median"
     }
-    puts $channel ""
+    set values [lsort -real [dict values $third]]
+    puts $channel [format "\nThe model's IIP3 at 2.4 GHz: %s to %s dBm over the seeds.\n" \
+        [lindex $values 0] [lindex $values end]]
 }
 close $channel
 puts "spectra: $seeds seeds, [llength $failed] failed, written to $path"

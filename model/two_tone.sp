@@ -18,8 +18,11 @@ ndut rfp rfn lop lon ifp ifn vdd 0 lasmira_fit
 xbb ifp ifn bb_load
 
 * output on a grid of window/2^17, so every tone and product of whole megahertz falls on a
-* bin, and the step stays under LO/50 up to 2.5 GHz
-.options interp
+* bin, and the step stays under LO/50 up to 2.5 GHz. The step control follows the tones'
+* envelope, and at the default tolerances that alone puts IM2 at 3 MHz 20 dB over the
+* model's own with a seed's mismatch; these tolerances leave the figure within 0.1 dB of a
+* run at half the step.
+.options interp reltol=1e-7 vntol=1e-10 abstol=1e-16 chgtol=1e-18
 .tran {twin/131072} {tsettle+twin} {tsettle-4*twin/131072} {twin/131072}
 
 .control

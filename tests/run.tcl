@@ -633,6 +633,57 @@ case model_garbled_sweep {
     refused {0 lines} {fit::read_figures $path cl_p}
 }
 
+# The model's two-tone run against a hand figure: equal sides but RL, no offsets, hard
+# switching. IM2 at 3 MHz is gm2 a^2 into both IF nodes, made differential by RL's mismatch;
+# the 10 MHz tone is gm1 a c1 / 2 a side, c1 the LO's first harmonic of tanh. RL swapped
+# must read the same.
+case model_known_iip2 {
+    set ::folder [file join $build model_iip2]
+    file delete -force $::folder
+    file mkdir $::folder
+    cd $::folder
+    set ::env(SIGNOFF_HEADER) [file join $cases model_header.sp]
+    set a [expr {sqrt(8e-3 * 0.01 * 100) / 2}]
+    set gm1 -10e-3
+    set gm2 5e-3
+    set ratio [expr {2 * 0.669 / 0.05}]
+    set c1 0.0
+    for {set k 0} {$k < 4000} {incr k} {
+        set theta [expr {($k + 0.5) * 2 * acos(-1) / 4000}]
+        set c1 [expr {$c1 + tanh($ratio * cos($theta)) * cos($theta) / 2000}]
+    }
+    # IF nodes: RL a side to AC ground, 10 kohm between them; currents in, node voltages out
+    proc differential {high low bb in_p in_n} {
+        set g11 [expr {1.0 / $high + 1.0 / $bb}]
+        set g22 [expr {1.0 / $low + 1.0 / $bb}]
+        set g12 [expr {-1.0 / $bb}]
+        set det [expr {$g11 * $g22 - $g12 * $g12}]
+        set vp [expr {($g22 * $in_p - $g12 * $in_n) / $det}]
+        set vn [expr {($g11 * $in_n - $g12 * $in_p) / $det}]
+        return [expr {abs($vp - $vn)}]
+    }
+    foreach {high low} {330 300 300 330} {
+        set tone [differential $high $low 10e3 [expr {$gm1 * $a * $c1 / 2}] [expr {-$gm1 * $a * $c1 / 2}]]
+        set im2 [differential $high $low 10e3 [expr {$gm2 * $a ** 2}] [expr {$gm2 * $a ** 2}]]
+        set want [expr {-20 + 20 * log10($tone / $im2)}]
+        set card [dict create rs 50]
+        foreach side {p n} {
+            dict set card gin_$side 0.02
+            dict set card gm1_$side $gm1
+            dict set card gm2_$side $gm2
+            dict set card gm3_$side 0
+            dict set card vos_$side 0
+            dict set card vs_$side 0.05
+            dict set card cl_$side 2e-12
+        }
+        dict set card rl_p $high
+        dict set card rl_n $low
+        set figures [two_tone $card known_$high 2.4e9 2 10e6 13e6 0]
+        near "iip2 (dBm) with RL $high and $low" [dict get $figures iip2_dbm] $want 0.2
+    }
+    cd $root
+}
+
 # ngspice runs an N line with too few nodes without a word
 case model_instance_nodes {
     check_instance "ndut rfp rfn lop lon ifp ifn vdd 0 lasmira_fit"

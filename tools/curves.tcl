@@ -80,6 +80,14 @@ proc commit_of {folder} {
     return $commit
 }
 
+# Whole text of a file
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Which blocks a run simulated as extracted: the netlists signoff wrote for it
 proc source_of {run_folder curve} {
     set netlists [lsort [glob -nocomplain -directory $run_folder/netlists *.spice]]
@@ -96,9 +104,7 @@ proc source_of {run_folder curve} {
             continue
         }
         lappend extracted [file rootname $file]
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
+        set text [read_text $path]
         if {![string match "*extracted*" [lindex [split $text \n] 0]]} {
             fail $curve "$path is neither a schematic nor an extracted netlist"
         }
@@ -116,27 +122,8 @@ proc source_of {run_folder curve} {
 }
 
 # ---- limits of the specification rows ------------------------------------------------------------
-set limits [dict create]
-foreach path {signoff/lasmira.limits.toml signoff/lasmira.toml} {
-    set channel [open $path r]
-    set in_spec 0
-    set name {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\[\[spec\]\]} $line]} {
-            set in_spec 1
-            set name {}
-        } elseif {[regexp {^\[} $line]} {
-            set in_spec 0
-        } elseif {$in_spec && [regexp {^(name|min|max|stretch|samples)\s*=\s*(.*)$} $line -> key value]} {
-            set value [string trim $value {"}]
-            if {$key eq "name"} {
-                set name $value
-            }
-            dict set limits $name $key $value
-        }
-    }
-    close $channel
-}
+source tools/spec_rows.tcl
+set limits [spec_rows {signoff/lasmira.limits.toml signoff/lasmira.toml}]
 proc limit {row key} {
     if {![dict exists $::limits $row $key]} {
         error "no $key for row $row in signoff/"
@@ -192,11 +179,8 @@ proc run {name bench corners at} {
         if {![file exists $log]} {
             error "no log $log of an earlier run"
         }
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
         set head [dict create]
-        set lines [split $text \n]
+        set lines [split [read_text $log] \n]
         while {[regexp {^# (\w+): (.*)$} [lindex $lines 0] -> key value]} {
             dict set head $key $value
             set lines [lrange $lines 1 end]
@@ -486,28 +470,40 @@ plot [quoted $data] using 1:2 with linespoints lw 2 pt 7 lc rgb '#1f5fa8' title 
         [simple_table {"LO (GHz)" "IIP3 (dBm)"} $rows]
 }
 
-proc s11_vs_f {} {
-    set curve s11_vs_f
-    set run [with_source $curve [checked $curve [run s11_sweep s11_sweep tt [list hl 1,0]]]]
+# Sweep bench at tt in both modes (hl = 1, then 0), from the data files its deck wrote: a row
+# {hertz high low} a frequency. Each file must hold the COUNT points the run printed, and its
+# PICK (max or min) must be the printed figure EXTREME; WHAT names that figure in a failure.
+proc mode_sweep {curve bench count extreme pick what} {
+    set run [with_source $curve [checked $curve [run $bench $bench tt [list hl 1,0]]]]
     set columns {}
     foreach hl {1 0} {
-        set count [figure $curve $run tt [list hl $hl] s11_points]
-        set most [figure $curve $run tt [list hl $hl] s11_max_db]
-        set rows [data_file $curve build/curves/s11_sweep/spec/s11_sweep/tt_hl_$hl.0/s11_sweep.dat [expr {int($count)}]]
-        set read_most [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 1}]]
-        if {abs($read_most - $most) > 1e-3} {
-            fail $curve "the data file's worst S11 ($read_most dB) is not the printed $most dB (hl = $hl)"
+        set points [figure $curve $run tt [list hl $hl] $count]
+        set printed [figure $curve $run tt [list hl $hl] $extreme]
+        set rows [data_file $curve build/curves/$bench/spec/$bench/tt_hl_$hl.0/$bench.dat [expr {int($points)}]]
+        set found [tcl::mathfunc::$pick {*}[lmap row $rows {lindex $row 1}]]
+        if {abs($found - $printed) > 1e-3} {
+            fail $curve "the data file's $what ($found dB) is not the printed $printed dB (hl = $hl)"
         }
         lappend columns $rows
     }
     set rows {}
     foreach high [lindex $columns 0] low [lindex $columns 1] {
-        if {abs([lindex $high 0] - [lindex $low 0]) > 1} {
+        set hertz [lindex $high 0]
+        if {abs($hertz - [lindex $low 0]) > 1e-6 * $hertz} {
             fail $curve "the two modes' sweeps have different frequencies"
         }
-        lappend rows [list [format %.2f [expr {[lindex $high 0] / 1e9}]] \
-            [number [lindex $high 1]] [number [lindex $low 1]]]
+        lappend rows [list $hertz [lindex $high 1] [lindex $low 1]]
     }
+    return [list $run $rows]
+}
+
+proc s11_vs_f {} {
+    set curve s11_vs_f
+    lassign [mode_sweep $curve s11_sweep s11_points s11_max_db max "worst S11"] run sweep
+    set rows [lmap point $sweep {
+        lassign $point hertz high low
+        list [format %.2f [expr {$hertz / 1e9}]] [number $high] [number $low]
+    }]
     set data [write_data $curve "f_ghz s11_hl_db s11_lp_db" $rows]
     set bar [limit s11_hl max]
     plot $curve "S11 against frequency, tt, LO held in one switch state" \
@@ -535,26 +531,12 @@ plot [quoted $data] using 1:2 with linespoints lw 2 pt 7 lc rgb '#1f5fa8' title 
 
 proc noise_estimate {} {
     set curve noise_estimate
-    set run [with_source $curve [checked $curve [run noise_sweep noise_sweep tt [list hl 1,0]]]]
-    set columns {}
-    foreach hl {1 0} {
-        set count [figure $curve $run tt [list hl $hl] nf_points]
-        set least [figure $curve $run tt [list hl $hl] nf_min_db]
-        set rows [data_file $curve build/curves/noise_sweep/spec/noise_sweep/tt_hl_$hl.0/noise_sweep.dat [expr {int($count)}]]
-        set read_least [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 1}]]
-        if {abs($read_least - $least) > 1e-3} {
-            fail $curve "the data file's least NF ($read_least dB) is not the printed $least dB (hl = $hl)"
-        }
-        lappend columns $rows
-    }
+    lassign [mode_sweep $curve noise_sweep nf_points nf_min_db min "least NF"] run sweep
     set rows {}
-    foreach high [lindex $columns 0] low [lindex $columns 1] {
-        set hertz [lindex $high 0]
-        if {abs($hertz - [lindex $low 0]) > 1e-6 * $hertz} {
-            fail $curve "the two modes' sweeps have different frequencies"
-        }
+    foreach point $sweep {
+        lassign $point hertz high low
         if {$hertz > $::baseband_top} continue
-        lappend rows [list [format %.4g [expr {$hertz / 1e6}]] [number [lindex $high 1]] [number [lindex $low 1]]]
+        lappend rows [list [format %.4g [expr {$hertz / 1e6}]] [number $high] [number $low]]
     }
     if {[llength $rows] < 10} {
         fail $curve "only [llength $rows] points up to 20 MHz"
@@ -623,9 +605,7 @@ proc values_run {curve} {
     set folder [file dirname [file dirname $values_path]]
     set what "signoff sim"
     if {[file exists $folder/report.json]} {
-        set channel [open $folder/report.json r]
-        set report [json::json2dict [read $channel]]
-        close $channel
+        set report [json::json2dict [read_text $folder/report.json]]
         set what "signoff run [dict get $report name] (verdict [dict get $report verdict])"
     }
     set date [clock format [file mtime $values_path] -format {%Y-%m-%d %H:%M UTC} -gmt 1]

@@ -12,31 +12,10 @@ if {$values_path eq {} || $readme_path eq {}} {
 }
 
 # Rows and limits, in the order the configurations give them
-proc read_rows {path rows_name} {
-    upvar $rows_name rows
-    set channel [open $path r]
-    set in_spec 0
-    set name {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\[\[spec\]\]} $line]} {
-            set in_spec 1
-            set name {}
-        } elseif {[regexp {^\[} $line]} {
-            set in_spec 0
-        } elseif {$in_spec && [regexp {^(name|min|max|unit|stretch|figure)\s*=\s*(.*)$} $line -> key value]} {
-            set value [string trim $value {"}]
-            if {$key eq "name"} {
-                set name $value
-                lappend rows $name
-            }
-            dict set ::row_info($name) $key $value
-        }
-    }
-    close $channel
-}
-set rows {}
-read_rows signoff/lasmira.limits.toml rows
-read_rows signoff/lasmira.toml rows
+source [file join [file dirname [info script]] spec_rows.tcl]
+set spec [spec_rows {signoff/lasmira.limits.toml signoff/lasmira.toml}]
+set rows [dict keys $spec]
+array set row_info $spec
 
 # Drawn cells of the configuration, and each bench's deck
 set drawn {}

@@ -334,8 +334,8 @@ DC benches of the transistors (the gm and quad extracted) and then runs it; the 
 section Model, give the benches. Its ports are those of the mixer less the mode pin (it models
 high-linearity mode): rfp, rfn, lop, lon, ifp, ifn, vdd, vss. Its conversion gain at tt is 0.55
 dB over the transistors' (row model_cg_error). It leaves out the RF frequency dependence and the
-switch pairs' drain conductance while both switches conduct, so its IIP3 (+21 dBm at tt) is far
-above the mixer's and is not quoted as the mixer's.
+switch pairs' drain conductance while both switches conduct; its IIP3, in the record of the
+model's spectra, is far above the mixer's and is not quoted as the mixer's.
 
 Curves
 ------

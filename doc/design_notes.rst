@@ -130,6 +130,13 @@ Model fit
      - M10's output resistance, about 3.9 kohm a side, is in parallel with RL in the mixer
      - The load bench runs M10 at the mixer's operating point and takes the slope between two
        currents about the quad's current (299.7 ohm at tt); the error is 0.55 dB
+   * - The first ``model_iip2`` runs read +44.6 dBm at the worst seed, and +42 dBm at a 2.5 GHz
+       LO
+     - ngspice's step control follows the two tones' envelope, and at the default tolerances
+       its error lands at 3 MHz, 20 dB over the model's own IM2 once a seed unbalances the sides
+     - reltol 1e-7 (and vntol, abstol, chgtol to match) in ``model/two_tone.sp``: the worst seed
+       then reads the same within 0.05 dB at half the step. Case ``model_known_iip2`` of ``make
+       test`` holds the run to a hand figure within 0.2 dB (it reads 0.01 dB off)
    * - ``fault_load_rl_long`` (one RL 10% long) is not caught by ``iip2_model``
      - The transconductor's second-order term is small (-0.33 mS/V against -9.1 mS at tt), so
        the common-mode IM2 current that RL's mismatch turns differential is about 1 uA a side
@@ -265,16 +272,16 @@ transistors' 12.10 dB, 0.55 dB over. What the model leaves out is the pair's dra
 while both switches conduct: with the LO at rest the whole mixer's IF reads 191 ohm differential
 against 599 ohm for the load alone, and that loads the IF near each crossing.
 
-The model's IIP2 (``model_iip2``, twelve seeds at tt and 1.62 V) is +44.6 dBm at its worst seed
-and up to +73 dBm. The IM2 at 3 MHz comes from gm2's common-mode current, about 1 uA a side,
+The model's IIP2 (``model_iip2``, twelve seeds at tt and 1.62 V) is +58.8 dBm at its worst seed
+and up to +87 dBm. The IM2 at 3 MHz comes from gm2's common-mode current, about 1 uA a side,
 turned differential by the seed's IF resistance mismatch (sigma 4 to 5 ohm) and the pairs'
 offsets (sigma 2 to 3 mV). With gm2 this small, one RL 10% long moves the worst seed's IIP2 to
-+48.0 dBm (ifp side) or +42.3 dBm (ifn side), and switches of half width to +41.3 dBm, all above
-the limit; one RL at the kit's next width down (w 1.41 um, twice the resistance) gives +26.9 dBm
-(``doc/records/iip2_faults.rst``). The model's IIP3 is not the mixer's: its transconductor is the
-DC polynomial, which misses v2's pole, the junction capacitance and the quad's commutation
-against the signal current that set IIP3 at 2.4 GHz (+21 dBm from the model at tt against +7.4 dBm
-from the transistors; ``doc/records/model_spectra.rst``).
++50.7 dBm (ifp side) or +52.7 dBm (ifn side), and switches of half width to +55.6 dBm, all above
+the limit; one RL at the kit's next width down (w 1.41 um, about twice the resistance) gives
++26.7 dBm (``doc/records/iip2_faults.rst``). The model's IIP3 is not the mixer's: its
+transconductor is the DC polynomial, which misses v2's pole, the junction capacitance and the
+quad's commutation against the signal current that set IIP3 at 2.4 GHz
+(``doc/records/model_spectra.rst``).
 
 Budgets at the other corners
 ----------------------------

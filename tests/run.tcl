@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Tests of tools/imd.tcl on raw files written by the decks in tests/cases
+# Tests of tools/imd.tcl on raw files written by the decks in tests/cases, of the model's fit
+# and two-tone run, and of the project's own checks
 
 package require Tcl 8.6
 

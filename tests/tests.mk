@@ -1,4 +1,5 @@
-# Extractor tests; further test fragments can add their own prerequisites to test
+# Tests of the extractor, the model's fit and the project's own checks; further test
+# fragments can add their own prerequisites to test
 .PHONY: test imd-test
 test: imd-test
 

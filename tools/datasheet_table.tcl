@@ -155,7 +155,7 @@ proc source_of {name netlist} {
     global drawn decks row_info
     set bench [lindex [split [dict get $row_info($name) figure] .] 0]
     if {[string match model_* $bench]} {
-        return model
+        return "model, fitted to the extracted gm and quad and the rest schematic"
     }
     if {$netlist ne "schematic" || ![dict exists $decks $bench]} {
         return $netlist

@@ -39,6 +39,10 @@ close $channel
 proc source_of {name netlist} {
     global drawn decks row_info
     set bench [lindex [split [dict get $row_info($name) figure] .] 0]
+    # model benches: model/run.tcl fits the Verilog-A model to the cells, then runs it
+    if {[string match model_* $bench]} {
+        return "model, fitted to the extracted gm and quad and the rest schematic"
+    }
     if {$netlist ne "schematic" || $drawn eq {} || ![dict exists $decks $bench]} {
         return $netlist
     }

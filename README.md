@@ -114,18 +114,32 @@ KLayout's DRC deck and Magic's full rules and match their schematics in LVS
 
 ## Use
 
-The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, Magic (for the layouts), the
-sky130A kit under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff` judges every row of the specification;
+The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, Magic (for the layouts), OpenVAF
+(for the model), gnuplot (for `make curves` only), the sky130A kit under `$PDK_ROOT`, and
+`signoff`, the machine's sign-off command. `signoff` judges every row of the specification;
 its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the drawn cells into `build/layout/` |
+| `make` | builds the drawn cells into `build/layout/` and the model into `build/model/` |
 | `make sim` | runs every bench at the typical corner and prints its rows |
-| `make test` | runs the tests of the intermodulation extractor, the loopgain break and the kit size check, ending `N passed, N failed` |
+| `make test` | runs the tests of the intermodulation extractor, the model's fit and two-tone run, the loopgain break, the kit size check and the datasheet table, ending `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
 | `make records` | one-off runs written to `doc/records/` (M5 on and off at every corner, source impedance, settling) |
 | `make crossings` | the short benches at the crossings of the supply, temperature and process ranges, written to `doc/records/crossings.rst` |
+| `make spectra` | the model's IIP2 against LO frequency for the twelve seeds, written to `doc/records/model_spectra.rst` |
+| `make curves VALUES=PATH` | the datasheet's curves into `doc/img/`, from fresh runs and a sign-off's `values.csv` |
+| `make datasheet RUN_SECONDS=N` | the datasheet's results table from the last `signoff run signoff/lasmira.toml` |
+
+## Model
+
+`model/lasmira.va` is a Verilog-A model of the mixer in high-linearity mode, compiled with OpenVAF:
+a side, the input conductance, the signal current into the quad as a cubic in the source EMF, a
+tanh commutation a switch pair with its offset, and the IF node's resistance and capacitance.
+`model/run.tcl`, the command of the benches `model_agree` and `model_iip2`, fits it to the
+transistors of each corner and mismatch seed from three DC benches (`model/gm_sweep.sp`,
+`model/quad_offset.sp`, `model/load.sp`) and then runs it. It carries IIP2 and the long spectra;
+its IIP3 is not the mixer's (design notes, section Model).
 
 Design notes are in `doc/design_notes.rst` and the review of the plan in `doc/design_review.rst`.

@@ -317,8 +317,13 @@ One crossing misses: slow transistors at 85 C and 1.62 V with low poly resistanc
 (ss_hot_fast_passives). There M3 keeps -16 mV in LP and -6 mV in HL. The constant-gm bias raises
 every current as 1/R_T^2 when the poly runs low, and slow devices at 85 C need the most Vov for
 it, while vlo, and so the quad sources, are already pinned under the 1.62 V supply. Switches of
-50 um (a trial on a copy, layout redrawn) only brought M3 to 5.5 mV. The crossing stands in
-``signoff/pending``; the mend is a bias whose currents do not rise with low poly resistance. The
+50 um (a trial on a copy, layout redrawn) only brought M3 to 5.5 mV. A bias whose currents do
+not rise with low poly was tried next (``doc/records/crossing_ss_hot_fast_passives.rst``): R_T
+split between poly and a triode nfet reaches 60.6 mV there but costs headroom at fast, 85 C, 1.62
+V (37.9 mV) and the cubic null at ff_cold (3.0 dB); with vg5 from its own replica as well it meets
+every row (72.6 mV at the crossing) but takes 1.3 dB of IIP3 at tt and 2.9 dB at fast, 85 C, 1.62
+V, since M5 then runs at 0.41 mA, and giving M5 its current back costs M10 its margin. That is
+not taken; the crossing stands in ``signoff/pending`` as out of reach. The
 same crossings push the cascode bias devices (xmp3, xmn4, xmp6) into triode (``bias_headroom_mv``
 -98 mV at ss_hot_fast_passives, -32 mV at ff_hot_low_supply); the bias lines still hold the rows
 above there.

@@ -5,7 +5,8 @@
 #   agree:   conversion gain at 2.4 GHz RF, the transistors' (benches/cg.sp) and the model's
 #            in the same deck, HL; prints cg_error_db
 #   iip2:    the model's two tones at LO + 10 and + 13 MHz (model/two_tone.sp); prints iip2_dbm
-#   spectra: IIP2 and IIP3 against LO frequency, written to spectra.txt (make spectra)
+#   spectra: IIP2 against LO frequency, written to spectra.txt, and IIP3 at 2.4 GHz
+#            (make spectra)
 # Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's models and
 # seed, and the cells as signoff holds them). ngspice's own output goes to log files there.
 
@@ -21,8 +22,9 @@ proc environment {name} {
     return $::env($name)
 }
 
-# One ngspice run of a wrapper deck in the run folder; fails on an ngspice error, a
-# model parameter ngspice ignored, or a missing end of run
+# One ngspice run of a wrapper deck in the run folder; fails on an ngspice error or a model
+# parameter ngspice ignored. A run that ends early leaves its figures or tables missing,
+# which their readers refuse.
 proc ngspice {name lines} {
     set path [file join $::folder $name.cir]
     set channel [open $path w]

@@ -41,8 +41,8 @@ Written by model/spectra.tcl (make spectra) from one signoff sim run of commit %
 (%s, %d s). For each of the %d mismatch seeds of iip2_model (tt, 1.62 V, HL) the Verilog-A
 model is fitted to that seed's transistors (lasmira_gm and lasmira_quad extracted, the rest
 schematic), then run at each LO with tones at LO + 10 and + 13 MHz, -20 dBm a tone. The
-figures are the model's. The last column is the model's IIP3 at a 2.4 GHz LO (tones at LO +
-20 and + 30 MHz). Its transconductor is the DC polynomial, so that IIP3 leaves out what sets
+figures are the model's. The line under the table gives the model's IIP3 at a 2.4 GHz LO
+(tones at LO + 20 and + 30 MHz). Its transconductor is the DC polynomial, so that IIP3 leaves out what sets
 the transistors' IIP3 at 2.4 GHz (v2's pole, the junction capacitance at v2 and op, the quad's
 commutation against the signal current) and reads far higher than the iip3 bench; it is here
 for the model's own record, not as the mixer's IIP3.

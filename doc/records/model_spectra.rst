@@ -1,16 +1,15 @@
 Model spectra against LO frequency
 ==================================
 
-Written by model/spectra.tcl (make spectra) from one signoff sim run of commit 553a548 with uncommitted changes
-(2026-12-24, 591 s). For each of the 12 mismatch seeds of
-iip2_model (tt, 1.62 V, HL) the Verilog-A model is fitted to that seed's transistors
-(lasmira_gm and lasmira_quad extracted, the rest schematic), then run at each LO: IIP2
-with tones at LO + 10 and + 13 MHz, IIP3 with tones at LO + 20 and + 30 MHz, -20 dBm a
-tone. The figures are the model's. Its transconductor is the DC polynomial, so its IIP3
-leaves out what sets the transistors' IIP3 at 2.4 GHz (v2's pole, the junction
-capacitance at v2 and op, the quad's commutation against the signal current) and reads
-far higher than the transistors' iip3 bench; it is here for the model's own record, not
-as the mixer's IIP3.
+Written by model/spectra.tcl (make spectra) from one signoff sim run of commit a8aaf65
+(2026-12-24, 925 s). For each of the 12 mismatch seeds of iip2_model (tt, 1.62 V, HL) the Verilog-A
+model is fitted to that seed's transistors (lasmira_gm and lasmira_quad extracted, the rest
+schematic), then run at each LO with tones at LO + 10 and + 13 MHz, -20 dBm a tone. The
+figures are the model's. The line under the table gives the model's IIP3 at a 2.4 GHz LO
+(tones at LO + 20 and + 30 MHz). Its transconductor is the DC polynomial, so that IIP3 leaves out what sets
+the transistors' IIP3 at 2.4 GHz (v2's pole, the junction capacitance at v2 and op, the quad's
+commutation against the signal current) and reads far higher than the iip3 bench; it is here
+for the model's own record, not as the mixer's IIP3.
 
 .. list-table::
    :header-rows: 1
@@ -19,95 +18,78 @@ as the mixer's IIP3.
      - worst IIP2 (dBm)
      - its seed
      - median IIP2 (dBm)
-     - worst IIP3 (dBm)
    * - 0.8
-     - 57.873
-     - 8
-     - 68.948
-     - 12.773
+     - 58.681
+     - 6
+     - 74.841
    * - 0.9
-     - 57.346
-     - 8
-     - 71.623
-     - 12.327
+     - 58.681
+     - 6
+     - 74.845
    * - 1.0
-     - 58.296
-     - 8
-     - 68.553
-     - 12.181
+     - 58.685
+     - 6
+     - 74.839
    * - 1.1
-     - 58.819
-     - 7
-     - 64.370
-     - 11.687
+     - 58.690
+     - 6
+     - 74.850
    * - 1.2
-     - 54.617
-     - 7
-     - 63.590
-     - 10.982
+     - 58.687
+     - 6
+     - 74.831
    * - 1.3
-     - 57.121
-     - 7
-     - 63.844
-     - 10.126
+     - 58.694
+     - 6
+     - 74.508
    * - 1.4
-     - 55.300
-     - 7
-     - 63.461
-     - 10.955
+     - 58.711
+     - 6
+     - 74.890
    * - 1.5
-     - 53.772
-     - 7
-     - 62.470
-     - 11.343
+     - 58.710
+     - 6
+     - 75.028
    * - 1.6
-     - 52.601
-     - 8
-     - 60.442
-     - 12.008
+     - 58.715
+     - 6
+     - 74.764
    * - 1.7
-     - 51.079
-     - 8
-     - 59.206
-     - 10.829
+     - 58.697
+     - 6
+     - 74.778
    * - 1.8
-     - 52.249
-     - 8
-     - 57.230
-     - 10.265
+     - 58.710
+     - 6
+     - 74.965
    * - 1.9
-     - 50.261
-     - 2
-     - 56.443
-     - 10.663
+     - 58.693
+     - 6
+     - 75.045
    * - 2.0
-     - 46.812
-     - 2
-     - 56.478
-     - 10.309
+     - 58.728
+     - 6
+     - 74.886
    * - 2.1
-     - 46.094
-     - 2
-     - 55.088
-     - 9.542
+     - 58.716
+     - 6
+     - 74.800
    * - 2.2
-     - 45.265
-     - 2
-     - 55.294
-     - 9.152
+     - 58.720
+     - 6
+     - 75.011
    * - 2.3
-     - 44.935
-     - 2
-     - 53.824
-     - 8.105
+     - 58.698
+     - 6
+     - 74.867
    * - 2.4
-     - 45.039
-     - 2
-     - 53.575
-     - 7.740
+     - 58.766
+     - 6
+     - 75.320
    * - 2.5
-     - 42.274
-     - 1
-     - 51.487
-     - 7.507
+     - 58.738
+     - 6
+     - 75.029
+
+The model's IIP3 at 2.4 GHz: 13.0583 to 31.1959 dBm over the seeds.
 

@@ -97,7 +97,7 @@ modes, and the others are in high-linearity mode. lasmira_gm and lasmira_quad ar
 
 Written by tools/datasheet_table.tcl (``make datasheet``) from the spec/values.csv of
 ``signoff run signoff/lasmira.toml``, as ``.ci/run`` ran it on a clean clone of commit
-553a548 on 2026-12-24 (CI wall time 481 s). Each figure is the worst at that corner over the
+dcbdad5 on 2026-12-24 (CI wall time 690 s). Each figure is the worst at that corner over the
 row's points and mismatch seeds. A dash (—) marks a corner where the row does not run.
 
 .. list-table::
@@ -177,12 +177,12 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - extracted gm and quad, the rest schematic
    * - iip2_model
      - at least 40 dBm
-     - not measured
+     - 58.8 (worst of 12 seeds)
      - —
      - —
      - —
      - —
-     - model, not measured: the Verilog-A model and its bench model_iip2 are not built yet
+     - model, fitted to the extracted gm and quad and the rest schematic
    * - s11_hl
      - at most -7 dB
      - -11.9
@@ -233,12 +233,12 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - schematic
    * - model_cg_error
      - at most 1 dB
-     - not measured
+     - 0.547
      - —
      - —
      - —
      - —
-     - model, not measured: the Verilog-A model and its bench model_agree are not built yet
+     - model, fitted to the extracted gm and quad and the rest schematic
    * - nf_dsb_estimate
      - at most 14 dB (stretch)
      - 8.98

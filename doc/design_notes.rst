@@ -338,11 +338,13 @@ Run times
 
 One extracted iip3 run (two transients and two runs of the extractor) took 87 s at tt and 95 s at
 ss_cold on one core (``signoff sim signoff/lasmira.toml iip3 --corner tt -j 1``, then ss_cold),
-against the 8 minutes that the CI budget allows. A modestep run takes 2.2 minutes. The whole
-``signoff run signoff/lasmira.toml`` took 343 s for its rows and 16 s for its fault on 8 cores,
-and the two drawn cells' own configurations about 10 s each. ``.ci/run`` on a clean clone of
-commit f9ea702 with an empty HOME took 375 s, against the 30 minutes that CI aims at; a 2-core
-machine should take about four times as long.
+against the 8 minutes that the CI budget allows. A modestep run takes 2.2 minutes. A model_iip2
+run (fit and two-tone run of one seed) takes about 45 s on one core, and the twelve seeds run
+again under each of the two RL faults. The whole ``signoff run signoff/lasmira.toml`` took 421 s
+for its rows and 202 s for its three faults on 8 cores, and the two drawn cells' own
+configurations about 10 s each. ``.ci/run`` on a clean clone of commit dcbdad5 with an empty HOME
+took 690 s, against the 30 minutes that CI aims at; a 2-core machine should take about four
+times as long.
 
 Noise estimate
 --------------

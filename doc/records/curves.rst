@@ -1,4 +1,4 @@
-Written by tools/curves.tcl (``make curves``) on 2026-12-24 02:12 UTC, commit 553a548+changes; edits are overwritten.
+Written by tools/curves.tcl (``make curves``) on 2026-12-24 03:33 UTC, commit dcbdad5+changes; edits are overwritten.
 
 Datasheet curves
 ================
@@ -104,9 +104,9 @@ spread.png
 
 Spread of IIP3 (five corners and the mismatch seeds at tt) and of conversion gain (five corners,
 both modes) from a CI run's ``spec/values.csv``
-(/tmp/ci4/lasmira/build/signoff/lasmira/spec/values.csv).
+(/tmp/ci5/lasmira/build/signoff/lasmira/spec/values.csv).
 
-- Run: ``signoff run lasmira (verdict OPEN)``, 553a548, 2026-12-24 01:37 UTC
+- Run: ``signoff run lasmira (verdict OPEN)``, dcbdad5, 2026-12-24 03:27 UTC
 - Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
 
 =============  =============================  =====  ====
@@ -145,7 +145,33 @@ cg_2g4_lp      ff_cold frf=2400000000.0 hl=0  11.81  dB
 cg_2g4_lp      ff_hot frf=2400000000.0 hl=0   9.06   dB
 =============  =============================  =====  ====
 
+iip2_seeds.png
+--------------
+
+IIP2 without trim, tones at 10 and 13 MHz baseband, twelve mismatch seeds at 1.62 V, from the
+model.
+
+- Run: ``signoff run lasmira (verdict OPEN)``, dcbdad5, 2026-12-24 03:27 UTC
+- Source: the behavioural model
+
+====  =====================  ==========
+seed  where                  IIP2 (dBm)
+====  =====================  ==========
+1     tt vdd=1.62 sample 1   65.34
+2     tt vdd=1.62 sample 2   64.38
+3     tt vdd=1.62 sample 3   64.59
+4     tt vdd=1.62 sample 4   82.25
+5     tt vdd=1.62 sample 5   85.51
+6     tt vdd=1.62 sample 6   58.77
+7     tt vdd=1.62 sample 7   81.44
+8     tt vdd=1.62 sample 8   69.32
+9     tt vdd=1.62 sample 9   75.32
+10    tt vdd=1.62 sample 10  71.47
+11    tt vdd=1.62 sample 11  78.18
+12    tt vdd=1.62 sample 12  87.15
+====  =====================  ==========
+
 Not made
 --------
 
-- iip2_seeds.png: /tmp/ci4/lasmira/build/signoff/lasmira/spec/values.csv has no row iip2_model, so the IIP2 of the seeds cannot be drawn
+None.

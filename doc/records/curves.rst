@@ -1,4 +1,4 @@
-Written by tools/curves.tcl (``make curves``) on 2026-12-24 03:33 UTC, commit dcbdad5+changes; edits are overwritten.
+Written by tools/curves.tcl (``make curves``) on 2026-12-24 03:41 UTC, commit b15ddf3+changes; edits are overwritten.
 
 Datasheet curves
 ================
@@ -13,8 +13,8 @@ cg_vs_rf.png
 
 Conversion gain, differential baseband at 20 MHz over differential RF at the matched port.
 
-- Run: ``signoff sim build/curves/lasmira_curves.toml cg_rf --corner tt --at frf=0.8e9,0.9e9,1.2e9,1.5e9,1.8e9,2.1e9,2.4e9,2.5e9 --at hl=1,0 --samples 0 -j 3 --out build/curves/cg_rf``, 553a548+changes, 2026-12-24 02:04 UTC, 98 s
-- Run: ``signoff sim build/curves/lasmira_curves.toml cg_rf --corner ss_cold,ff_hot --at frf=0.8e9,0.9e9,1.2e9,1.5e9,1.8e9,2.1e9,2.4e9,2.5e9 --at hl=1 --samples 0 -j 3 --out build/curves/cg_rf_corners``, 553a548+changes, 2026-12-24 02:06 UTC, 96 s
+- Run: ``signoff sim build/curves/lasmira_curves.toml cg_rf --corner tt --at frf=0.8e9,0.9e9,1.2e9,1.5e9,1.8e9,2.1e9,2.4e9,2.5e9 --at hl=1,0 --samples 0 -j 3 --out build/curves/cg_rf``, b15ddf3, 2026-12-24 03:33 UTC, 133 s
+- Run: ``signoff sim build/curves/lasmira_curves.toml cg_rf --corner ss_cold,ff_hot --at frf=0.8e9,0.9e9,1.2e9,1.5e9,1.8e9,2.1e9,2.4e9,2.5e9 --at hl=1 --samples 0 -j 3 --out build/curves/cg_rf_corners``, b15ddf3, 2026-12-24 03:35 UTC, 143 s
 - Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
 
 ========  ==========  ==========  ===============  ==============
@@ -35,7 +35,7 @@ iip3_vs_lo.png
 
 IIP3 referred to available power at the RF port, IF output.
 
-- Run: ``signoff sim build/curves/lasmira_curves.toml iip3_lo --corner tt --at flo=0.8e9,1.12e9,1.44e9,1.76e9,2.08e9,2.4e9 --samples 0 -j 3 --out build/curves/iip3_lo``, 553a548+changes, 2026-12-24 02:07 UTC, 175 s
+- Run: ``signoff sim build/curves/lasmira_curves.toml iip3_lo --corner tt --at flo=0.8e9,1.12e9,1.44e9,1.76e9,2.08e9,2.4e9 --samples 0 -j 3 --out build/curves/iip3_lo``, b15ddf3+changes, 2026-12-24 03:37 UTC, 223 s
 - Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
 
 ========  ==========
@@ -55,7 +55,7 @@ s11_vs_f.png
 S11 of the 100 ohm differential port, small signal, LO held (one switch of each pair on); 18
 points, every other one below.
 
-- Run: ``signoff sim build/curves/lasmira_curves.toml s11_sweep --corner tt --at hl=1,0 --samples 0 -j 3 --out build/curves/s11_sweep``, 553a548+changes, 2026-12-24 02:10 UTC, 3 s
+- Run: ``signoff sim build/curves/lasmira_curves.toml s11_sweep --corner tt --at hl=1,0 --samples 0 -j 3 --out build/curves/s11_sweep``, b15ddf3+changes, 2026-12-24 03:41 UTC, 3 s
 - Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
 
 =======  =======  =======
@@ -83,7 +83,7 @@ benches/noise.sp does at 10 and 1 MHz. Flicker noise of the switches and the tra
 left out, as the RF side is taken at 2.4 GHz. 24 points from 0.1 to 20 MHz, 10 a decade; some
 below.
 
-- Run: ``signoff sim build/curves/lasmira_curves.toml noise_sweep --corner tt --at hl=1,0 --samples 0 -j 3 --out build/curves/noise_sweep``, 553a548+changes, 2026-12-24 02:10 UTC, 3 s
+- Run: ``signoff sim build/curves/lasmira_curves.toml noise_sweep --corner tt --at hl=1,0 --samples 0 -j 3 --out build/curves/noise_sweep``, b15ddf3+changes, 2026-12-24 03:41 UTC, 3 s
 - Source: lasmira_gm and lasmira_quad extracted from their layouts (capacitance only), the other blocks schematic
 
 =======  =======  =======

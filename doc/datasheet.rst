@@ -182,7 +182,7 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - —
      - —
      - —
-     - model, fitted to the extracted gm and quad and the rest schematic
+     - model, fitted to extracted gm and quad and the rest schematic
    * - s11_hl
      - at most -7 dB
      - -11.9
@@ -238,7 +238,7 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - —
      - —
      - —
-     - model, fitted to the extracted gm and quad and the rest schematic
+     - model, fitted to extracted gm and quad and the rest schematic
    * - nf_dsb_estimate
      - at most 14 dB (stretch)
      - 8.98

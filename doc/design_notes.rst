@@ -268,14 +268,13 @@ benches run with that corner's header and cells (gm and quad extracted):
 At tt and 1.8 V (``signoff sim signoff/lasmira.toml model_agree --corner tt``, commit a582b99)
 the fit gives gm1 = -9.15 mS, gm2 = -0.33 mS/V, gm3 = 0.48 mS/V^2, 30.0 ohm at the input, vs =
 232 mV and 299.7 ohm at the IF. The model's conversion gain at 2.4 GHz is 12.65 dB against the
-transistors' 12.10 dB, 0.55 dB over. What the model leaves out is the pair's drain conductance
-while both switches conduct: with the LO at rest the whole mixer's IF reads 191 ohm differential
-against 599 ohm for the load alone, and that loads the IF near each crossing.
+transistors' 12.10 dB, 0.55 dB over. What the model leaves out is the pairs' drain conductance
+while both switches conduct, which loads the IF near each crossing of the LO.
 
-The model's IIP2 (``model_iip2``, twelve seeds at tt and 1.62 V) is +58.8 dBm at its worst seed
-and up to +87 dBm. The IM2 at 3 MHz comes from gm2's common-mode current, about 1 uA a side,
-turned differential by the seed's IF resistance mismatch (sigma 4 to 5 ohm) and the pairs'
-offsets (sigma 2 to 3 mV). With gm2 this small, one RL 10% long moves the worst seed's IIP2 to
+The model's IIP2 (``model_iip2``, twelve seeds at tt and 1.62 V, the CI run of dcbdad5) is +58.8
+dBm at its worst seed and up to +87 dBm. The IM2 at 3 MHz comes from gm2's common-mode current,
+about 1 uA a side, turned differential by the seed's IF resistance mismatch (sigma 4 to 5 ohm)
+and the pairs' offsets (sigma 2 to 3 mV). With gm2 this small, one RL 10% long moves the worst seed's IIP2 to
 +50.7 dBm (ifp side) or +52.7 dBm (ifn side), and switches of half width to +55.6 dBm, all above
 the limit; one RL at the kit's next width down (w 1.41 um, about twice the resistance) gives
 +26.7 dBm (``doc/records/iip2_faults.rst``). The model's IIP3 is not the mixer's: its

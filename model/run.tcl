@@ -126,8 +126,10 @@ proc fit_load {common vbp vbph itail} {
 }
 
 proc card_lines {card} {
+    # once a run folder; each run starts in an empty one
     set osdi [file join $::folder lasmira.osdi]
-    if {[catch {exec openvaf [file join $::root model lasmira.va] -o $osdi 2>@1} message]} {
+    if {![file exists $osdi] &&
+            [catch {exec openvaf [file join $::root model lasmira.va] -o $osdi 2>@1} message]} {
         error "openvaf failed: $message"
     }
     set text ".model lasmira_fit lasmira"

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require csv
+source [file join [file dirname [info script]] spec_rows.tcl]
 
 proc fail {message} {
     puts stderr "datasheet_table: $message"
@@ -149,28 +150,6 @@ proc margin {name value} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
-# Model benches first; otherwise signoff calls a run schematic while any block in it is, so the
-# deck says which drawn cells were extracted
-proc source_of {name netlist} {
-    global drawn decks row_info
-    set bench [lindex [split [dict get $row_info($name) figure] .] 0]
-    if {[string match model_* $bench]} {
-        return "model, fitted to the extracted gm and quad and the rest schematic"
-    }
-    if {$netlist ne "schematic" || ![dict exists $decks $bench]} {
-        return $netlist
-    }
-    set deck [read_text [dict get $decks $bench]]
-    set extracted [lmap cell $drawn {
-        if {![regexp -line "\\m($cell|lasmira)\\s*\$" $deck]} continue
-        string map {lasmira_ {}} $cell
-    }]
-    if {$extracted eq {}} {
-        return $netlist
-    }
-    return "extracted [join $extracted { and }], the rest schematic"
-}
-
 # Pending reasons of this configuration's rows
 set pending [dict create]
 foreach line [split [read_text signoff/pending] \n] {
@@ -231,7 +210,7 @@ foreach line [lrange $lines 1 end] {
     set point [regsub { sample \d+$} $where {}]
     set seed [expr {[regexp { sample (\d+)$} $where -> sample] ? $sample : {}}]
     dict lappend points($name,$corner) $point $seed
-    dict lappend sources $name [source_of $name $netlist]
+    dict lappend sources $name [figure_source [lindex [split [dict get $row_info($name) figure] .] 0] $netlist $drawn $decks]
     if {![info exists worst($name,$corner)] ||
             [margin $name $value] < [margin $name $worst($name,$corner)]} {
         set worst($name,$corner) $value
@@ -313,7 +292,7 @@ foreach name $rows {
     if {$measured} {
         lappend table "     - [join [lsort -unique [dict get $sources $name]] {; }]"
     } else {
-        lappend table "     - [source_of $name schematic], not measured: $reason"
+        lappend table "     - [figure_source [lindex [split [dict get $row_info($name) figure] .] 0] schematic $drawn $decks], not measured: $reason"
     }
 }
 

@@ -35,32 +35,6 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-# signoff calls a run schematic while any block in it is; say which blocks were extracted
-proc source_of {name netlist} {
-    global drawn decks row_info
-    set bench [lindex [split [dict get $row_info($name) figure] .] 0]
-    # model benches: model/run.tcl fits the Verilog-A model to the cells, then runs it
-    if {[string match model_* $bench]} {
-        return "model, fitted to the extracted gm and quad and the rest schematic"
-    }
-    if {$netlist ne "schematic" || $drawn eq {} || ![dict exists $decks $bench]} {
-        return $netlist
-    }
-    set channel [open [dict get $decks $bench] r]
-    set text [read $channel]
-    close $channel
-    set used {}
-    foreach cell $drawn {
-        if {[regexp -line "\\m($cell|lasmira)\\s*\$" $text]} {
-            lappend used [string map {lasmira_ {}} $cell]
-        }
-    }
-    if {$used eq {}} {
-        return $netlist
-    }
-    return "extracted [join $used { and }], the rest schematic"
-}
-
 # Worst value of each row over its corners and samples
 set channel [open $values_path r]
 gets $channel header
@@ -95,7 +69,7 @@ foreach name $rows {
     set unit [expr {[dict exists $info unit] ? [dict get $info unit] : ""}]
     if {[info exists worst($name)]} {
         lassign $worst($name) value where netlist
-        lappend table "| $name | $limit | [format %.4g $value] | $unit | $where | [source_of $name $netlist] |"
+        lappend table "| $name | $limit | [format %.4g $value] | $unit | $where | [figure_source [lindex [split [dict get $row_info($name) figure] .] 0] $netlist $drawn $decks] |"
     } else {
         lappend table "| $name | $limit | not measured | $unit | | |"
     }

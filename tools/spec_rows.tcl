@@ -1,5 +1,7 @@
-# Rows of the [[spec]] tables of signoff configurations, for the tools that write the docs
+# Rows of the [[spec]] tables of signoff configurations, and where a row's figure comes
+# from, for the tools that write the docs
 # usage: source tools/spec_rows.tcl; spec_rows {signoff/lasmira.limits.toml signoff/lasmira.toml}
+#        figure_source BENCH NETLIST DRAWN DECKS
 
 # Each row's keys by its name, in the order the files give the rows; quotes dropped. A key is
 # read from its own line, and only after the row's name.
@@ -28,4 +30,31 @@ proc spec_rows {paths} {
         close $channel
     }
     return $rows
+}
+
+# Model, schematic or extracted. signoff calls a run schematic while any block in it is, so a
+# deck's instances say which drawn cells it holds; model benches fit the Verilog-A model to
+# the cells (model/run.tcl). DRAWN lists the cells with a layout, DECKS maps bench to deck.
+proc figure_source {bench netlist drawn decks} {
+    set extracted [lmap cell $drawn {string map {lasmira_ {}} $cell}]
+    if {[string match model_* $bench]} {
+        if {$extracted eq {}} {
+            return "model, fitted to the schematic"
+        }
+        return "model, fitted to extracted [join $extracted { and }] and the rest schematic"
+    }
+    if {$netlist ne "schematic" || ![dict exists $decks $bench]} {
+        return $netlist
+    }
+    set channel [open [dict get $decks $bench] r]
+    set deck [read $channel]
+    close $channel
+    set used [lmap cell $drawn {
+        if {![regexp -line "\\m($cell|lasmira)\\s*\$" $deck]} continue
+        string map {lasmira_ {}} $cell
+    }]
+    if {$used eq {}} {
+        return $netlist
+    }
+    return "extracted [join $used { and }], the rest schematic"
 }

@@ -74,14 +74,14 @@ measured stand in `signoff/pending` with the reason.
 | iip3_hl | at least 0 | 3.936 | dBm | ss_cold | extracted gm and quad, the rest schematic |
 | iip3_mismatch | at least 0 | 6.084 | dBm | tt sample 3 | extracted gm and quad, the rest schematic |
 | iip3_tt_stretch | at least 6 (stretch) | 7.366 | dBm | tt | extracted gm and quad, the rest schematic |
-| iip2_model | at least 40 | 58.77 | dBm | tt vdd=1.62 sample 6 | model, fitted to the extracted gm and quad and the rest schematic |
+| iip2_model | at least 40 | 58.77 | dBm | tt vdd=1.62 sample 6 | model, fitted to extracted gm and quad and the rest schematic |
 | s11_hl | at most -7 | -10.41 | dB | ff_cold | extracted gm and quad, the rest schematic |
 | power_hl | at most 19 | 15.08 | mW | tt hl=1 | extracted gm and quad, the rest schematic |
 | power_lp | at most 15 | 11.59 | mW | tt hl=0 | extracted gm and quad, the rest schematic |
 | startup | at most 2 | 0.5019 | us | ss_cold temp=-40 vdd=1.62 | extracted gm and quad, the rest schematic |
 | startup_mismatch | at most 2 | 0.4584 | us | tt temp=-40 vdd=1.62 sample 7 | extracted gm and quad, the rest schematic |
 | bias_loop_gain | at most 0.8 | 0.6347 | V/V | ff_hot | schematic |
-| model_cg_error | at most 1 | 0.5472 | dB | tt | model, fitted to the extracted gm and quad and the rest schematic |
+| model_cg_error | at most 1 | 0.5472 | dB | tt | model, fitted to extracted gm and quad and the rest schematic |
 | nf_dsb_estimate | at most 14 (stretch) | 8.982 | dB | tt | extracted gm and quad, the rest schematic |
 | headroom | at least 50 | 66.55 | mV | ss_cold hl=1 | extracted gm and quad, the rest schematic |
 | headroom_mismatch | at least 50 | 84.76 | mV | tt hl=1 sample 2 | extracted gm and quad, the rest schematic |

@@ -6,11 +6,12 @@
 .csparam tsettle={tsettle} twin={twin}
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd}
+venable enable 0 {vdd}
 vep ep 0 dc 0 sin(0 {ars} 0.8e9 0 0 0)
 ven en 0 dc 0 sin(0 {ars} 0.8e9 0 0 180)
 xrf rfp rfn ep en rf_port
 xlo lop lon lo_port flo=0.78e9
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 .control

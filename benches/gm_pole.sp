@@ -6,12 +6,13 @@
 .param vop=0.72
 vdd vdd 0 {vdd}
 vmode mode 0 {vdd}
+venable enable 0 {vdd}
 vep ep 0 0
 ven en 0 0
 xrf rfp rfn ep en rf_port
 xgm rfp rfn op on vg1 vg1h vg3 vg5h vbp vbph vdd 0 lasmira_gm
-xbias vdd 0 vg1 vg3 vg5 vbp vlo lasmira_bias
-xmode mode vg1 vg5 vbp vg1h vg5h vbph vdd 0 lasmira_mode
+xbias vdd 0 enable pd gate_n gate_n vg1 vg3 vg5 vbp vlo lasmira_bias
+xmode mode enable vg1 vg5 vbp vg1h vg5h vbph pd vdd 0 lasmira_mode
 * the quad's sources, low impedance at RF
 vop op 0 {vop}
 von on 0 {vop}

@@ -11,13 +11,14 @@ xlpkn on sn lasmira_lpk
 xquad sp sn gp gn ifp ifn 0 lasmira_quad
 xlo lop lon gp gn vlo 0 lasmira_lo_ac
 xload ifp ifn vbp vbph vdd 0 lasmira_load
-xbias vdd 0 vg1 vg3 vg5 vbp vlo lasmira_bias
-xmode mode vg1 vg5 vbp vg1h vg5h vbph vdd 0 lasmira_mode
+xbias vdd 0 enable pd gate_n gate_n vg1 vg3 vg5 vbp vlo lasmira_bias
+xmode mode enable vg1 vg5 vbp vg1h vg5h vbph pd vdd 0 lasmira_mode
 
 .param ha=0.05
 .csparam ha={ha} hlow={-2*ha} hhigh={2*ha}
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
+venable enable 0 {vdd}
 vep ep 0 0
 rsp ep rfp 50
 ven en 0 0

@@ -2,7 +2,7 @@
 .include benches/fixtures.sp
 .include spice/lasmira.sp
 
-* The drawn gm and quad are extracted flat, where their devices lose their names. Each is
+* The drawn cells are extracted flat, where their devices lose their names. Each device is
 * read through a shadow: a device of the same size whose terminals copy the drawn one's nets,
 * so it has the same operating point (mismatch seeds draw their own offset for it).
 .subckt shadow_n d g s b w=1 l=0.15 nf=1
@@ -22,12 +22,13 @@ xm dd gg ss bb sky130_fd_pr__pfet_01v8 w={w} l={l} nf={nf}
 
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
+venable enable 0 {vdd}
 vep ep 0 dc 0 ac 0
 ven en 0 dc 0 ac 0
 xrf rfp rfn ep en rf_port
 vlop lop 0 0
 vlon lon 0 0
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 .csparam hl={hl}
 
@@ -59,6 +60,35 @@ xsw1 ifp xdut.gp xdut.sp 0 shadow_n w=40 nf=8
 xsw2 ifn xdut.gn xdut.sp 0 shadow_n w=40 nf=8
 xsw3 ifn xdut.gp xdut.sn 0 shadow_n w=40 nf=8
 xsw4 ifp xdut.gn xdut.sn 0 shadow_n w=40 nf=8
+
+* sizes as in spice/lasmira_load.sp
+xs10ap ifp xdut.vbp vdd vdd shadow_p w=100 nf=10
+xs10an ifn xdut.vbp vdd vdd shadow_p w=100 nf=10
+xs10bp ifp xdut.vbph vdd vdd shadow_p w=60 nf=6
+xs10bn ifn xdut.vbph vdd vdd shadow_p w=60 nf=6
+
+* sizes as in spice/lasmira_bias.sp, on its labelled inner nets; gate_k is gate_n here
+xsp1 xdut.xbias.left_p xdut.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
+xsp1c xdut.gate_n xdut.xbias.cascode_p xdut.xbias.left_p vdd shadow_p w=20 l=0.5 nf=4
+xsp2 xdut.xbias.right_p xdut.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
+xsp2c xdut.xbias.gate_p xdut.xbias.cascode_p xdut.xbias.right_p vdd shadow_p w=20 l=0.5 nf=4
+xsn1c xdut.gate_n xdut.xbias.cascode_n xdut.xbias.left_n 0 shadow_n w=8 l=0.5 nf=2
+xsn1 xdut.xbias.left_n xdut.gate_n 0 0 shadow_n w=4 l=1 nf=2
+xsn2c xdut.xbias.gate_p xdut.xbias.cascode_n xdut.xbias.right_n 0 shadow_n w=8 l=0.5 nf=2
+xsn2_1 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsn2_2 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsn2_3 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsn2_4 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsp3 xdut.xbias.cascode_n xdut.xbias.cascode_p vdd vdd shadow_p w=1 l=0.6 nf=1
+xsn4 xdut.xbias.cascode_p xdut.gate_n 0 0 shadow_n w=4 l=1 nf=2
+xsp5 xdut.xbias.feed1 xdut.xbias.gate_p vdd vdd shadow_p w=185 l=0.5 nf=37
+xsp5c xdut.vg1 xdut.xbias.cascode_p xdut.xbias.feed1 vdd shadow_p w=185 l=0.5 nf=37
+xs1c xdut.vg1 xdut.vg3 xdut.xbias.drain1 0 shadow_n w=6 nf=1
+xs1r xdut.xbias.drain1 xdut.vg1 0 0 shadow_n w=5 nf=1
+xsp6 xdut.vg3 xdut.xbias.gate_p vdd vdd shadow_p w=60 l=0.5 nf=12
+xsn7c xdut.vg5 xdut.xbias.cascode_n xdut.xbias.tap5 0 shadow_n w=8 l=0.5 nf=2
+xsn7 xdut.xbias.tap5 xdut.gate_n 0 0 shadow_n w=4 l=1 nf=2
+xsn8 xdut.vbp xdut.gate_n 0 0 shadow_n w=8 l=1 nf=4
 
 .control
 * margin of a device: |vds| - |vdsat|, or 10 V for one that is off in LP
@@ -124,10 +154,10 @@ set if_peak = "$&if_peak"
 * M10 at the crossing's operating point, less that swing
 setplot op1
 let m10 = vector(4)
-let m10[0] = margin(@m.xdut.xload.xm10ap.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xload.xm10ap.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let m10[1] = margin(@m.xdut.xload.xm10an.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xload.xm10an.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let m10[2] = margin(@m.xdut.xload.xm10bp.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xload.xm10bp.msky130_fd_pr__pfet_01v8[vdsat], hl)
-let m10[3] = margin(@m.xdut.xload.xm10bn.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xload.xm10bn.msky130_fd_pr__pfet_01v8[vdsat], hl)
+let m10[0] = margin(@m.xs10ap.xm.msky130_fd_pr__pfet_01v8[vds], @m.xs10ap.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let m10[1] = margin(@m.xs10an.xm.msky130_fd_pr__pfet_01v8[vds], @m.xs10an.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let m10[2] = margin(@m.xs10bp.xm.msky130_fd_pr__pfet_01v8[vds], @m.xs10bp.xm.msky130_fd_pr__pfet_01v8[vdsat], hl)
+let m10[3] = margin(@m.xs10bn.xm.msky130_fd_pr__pfet_01v8[vds], @m.xs10bn.xm.msky130_fd_pr__pfet_01v8[vdsat], hl)
 let m10_swing = m10 - $if_peak
 let m10_mv = 1000*m10_swing
 echo "M10a, M10b, p side then n side, less the IF peak, mV"
@@ -137,27 +167,27 @@ let m10_low = vecmin(m10_swing)
 * bias devices that must stay saturated; the vlo source runs in triode by design and the
 * diode-connected devices cannot leave saturation, so neither is listed
 let bias = vector(21)
-let bias[0] = margin(@m.xdut.xbias.xcore.xmp1.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xcore.xmp1.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[1] = margin(@m.xdut.xbias.xcore.xmp1c.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xcore.xmp1c.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[2] = margin(@m.xdut.xbias.xcore.xmp2.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xcore.xmp2.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[3] = margin(@m.xdut.xbias.xcore.xmp2c.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xcore.xmp2c.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[4] = margin(@m.xdut.xbias.xcore.xmn1c.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn1c.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[5] = margin(@m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[6] = margin(@m.xdut.xbias.xcore.xmn2c.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn2c.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[7] = margin(@m.xdut.xbias.xcore.xmn2_1.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn2_1.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[8] = margin(@m.xdut.xbias.xcore.xmp3.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xcore.xmp3.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[9] = margin(@m.xdut.xbias.xcore.xmn4.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn4.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[10] = margin(@m.xdut.xbias.xlines.xmp5.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xlines.xmp5.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[11] = margin(@m.xdut.xbias.xlines.xmp5c.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xlines.xmp5c.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[12] = margin(@m.xdut.xbias.xlines.xm1c.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xlines.xm1c.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[13] = margin(@m.xdut.xbias.xlines.xm1r.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xlines.xm1r.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[14] = margin(@m.xdut.xbias.xlines.xmp6.msky130_fd_pr__pfet_01v8[vds], @m.xdut.xbias.xlines.xmp6.msky130_fd_pr__pfet_01v8[vdsat], 1)
-let bias[15] = margin(@m.xdut.xbias.xlines.xmn7c.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xlines.xmn7c.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[16] = margin(@m.xdut.xbias.xlines.xmn7.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xlines.xmn7.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[17] = margin(@m.xdut.xbias.xlines.xmn8.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xlines.xmn8.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[18] = margin(@m.xdut.xbias.xcore.xmn2_2.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn2_2.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[19] = margin(@m.xdut.xbias.xcore.xmn2_3.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn2_3.msky130_fd_pr__nfet_01v8[vdsat], 1)
-let bias[20] = margin(@m.xdut.xbias.xcore.xmn2_4.msky130_fd_pr__nfet_01v8[vds], @m.xdut.xbias.xcore.xmn2_4.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[0] = margin(@m.xsp1.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp1.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[1] = margin(@m.xsp1c.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp1c.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[2] = margin(@m.xsp2.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp2.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[3] = margin(@m.xsp2c.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp2c.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[4] = margin(@m.xsn1c.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn1c.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[5] = margin(@m.xsn1.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn1.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[6] = margin(@m.xsn2c.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn2c.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[7] = margin(@m.xsn2_1.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn2_1.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[8] = margin(@m.xsp3.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp3.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[9] = margin(@m.xsn4.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn4.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[10] = margin(@m.xsp5.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp5.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[11] = margin(@m.xsp5c.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp5c.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[12] = margin(@m.xs1c.xm.msky130_fd_pr__nfet_01v8[vds], @m.xs1c.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[13] = margin(@m.xs1r.xm.msky130_fd_pr__nfet_01v8[vds], @m.xs1r.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[14] = margin(@m.xsp6.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsp6.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+let bias[15] = margin(@m.xsn7c.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn7c.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[16] = margin(@m.xsn7.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn7.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[17] = margin(@m.xsn8.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn8.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[18] = margin(@m.xsn2_2.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn2_2.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[19] = margin(@m.xsn2_3.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn2_3.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+let bias[20] = margin(@m.xsn2_4.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsn2_4.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
 echo "bias: mp1 mp1c mp2 mp2c mn1c mn1 mn2c mn2_1 mp3 mn4 mp5 mp5c m1c m1r mp6 mn7c mn7 mn8 mn2_2..4, mV"
 let bias_mv = 1000*bias
 print bias_mv

@@ -11,13 +11,14 @@
 vdd vdd 0 {vdd}
 * high-linearity mode
 vmode mode 0 {vdd}
+venable enable 0 {vdd}
 * tone sign as a node, so the second run can invert both tones
 vsgn sgn 0 1
 bep ep 0 v = v(sgn)*{aemf}*(sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time))
 ben en 0 v = -v(sgn)*{aemf}*(sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time))
 xrf rfp rfn ep en rf_port
 xlo lop lon lo_port flo={flo}
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 * output on a grid of window/2^15, so every tone and product falls on a 5 MHz bin; the

@@ -12,15 +12,16 @@
 .csparam flo={flo} t1={t1} t2={t2} tstop={tstop} tseg={tseg} tguard={tguard} tedge={tedge} vdd={vdd}
 vdd vdd 0 {vdd}
 vmode mode 0 dc {vdd} pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t2} 0 {t2+tedge} {vdd})
+venable enable 0 {vdd}
 vep ep 0 0
 ven en 0 0
 xrf rfp rfn ep en rf_port
 xlo lop lon lo_port flo={flo}
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 * operating point at the bias loop's working point, as in the startup bench
-.nodeset v(xdut.xbias.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3
+.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3
 
 * output on a grid of 64 points an LO period, also the largest step
 .options interp

@@ -5,13 +5,14 @@
 vdd vdd 0 {vdd}
 * high-linearity mode
 vmode mode 0 {vdd}
+venable enable 0 {vdd}
 * one differential source, so .noise refers the output to it
 vin ep en dc 0 ac 1
 ren en 0 1g
 xrf rfp rfn ep en rf_port
 vlop lop 0 0
 vlon lon 0 0
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 vgp xdut.gp 0 {vdd}
 vgn xdut.gn 0 0

@@ -6,11 +6,12 @@
 .csparam tsettle={tsettle} twin={twin} vdd={vdd}
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
+venable enable 0 {vdd}
 vep ep 0 0
 ven en 0 0
 xrf rfp rfn ep en rf_port
 xlo lop lon lo_port flo=2.4e9
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 .control

@@ -12,35 +12,39 @@
 vdd vdd 0 dc {vdd} pwl(0 {dead*vdd} {tramp} {vdd})
 * the mode pin is driven from the same supply, so it ramps with it
 vmode mode 0 dc {hl*vdd} pwl(0 {dead*hl*vdd} {tramp} {hl*vdd})
+venable enable 0 dc {vdd} pwl(0 {dead*vdd} {tramp} {vdd})
 vep ep 0 0
 ven en 0 0
 xrf rfp rfn ep en rf_port
 xlo lop lon lo_port alo=0
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 * forced start: the op is taken at the loop's working point
-.nodeset v(xdut.xbias.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3 v(xdut.xbias.xcore.start)=0
+.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3 v(xdut.xbias.start)=0
+.nodeset v(xdut.xbias.degen)=0.08 v(xdut.vg1)=1.0 v(xdut.vg3)=1.1 v(xdut.vbp)=0.5
 * zero-current state; with dead = 0 these are the nodes' values at vdd = 0 anyway.
-* vdd and mode need theirs too: under uic an unset source node starts at 0 and its
+* vdd and the pins need theirs too: under uic an unset source node starts at 0 and its
 * step to vdd kicks gate_p 1.4 V above the supply through the mirror's gate capacitance
-.ic v(xdut.xbias.gate_n)=0 v(xdut.xbias.cascode_n)=0 v(xdut.xbias.gate_p)={dead*vdd} v(xdut.xbias.cascode_p)={dead*vdd} v(xdut.xbias.xcore.start)=0
-.ic v(vdd)={dead*vdd} v(mode)={dead*hl*vdd}
+.ic v(xdut.gate_n)=0 v(xdut.xbias.cascode_n)=0 v(xdut.xbias.gate_p)={dead*vdd} v(xdut.xbias.cascode_p)={dead*vdd} v(xdut.xbias.start)=0
+.ic v(vdd)={dead*vdd} v(mode)={dead*hl*vdd} v(enable)={dead*vdd}
 
 .control
-set saved = ( v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id] )
+* Labelled nets only: the drawn bias is extracted flat and its devices lose their names.
+* The reference current is v(degen) over R_T, so v(degen) stands for it
+set saved = ( v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) v(xdut.xbias.degen) v(xdut.gate_n) v(xdut.xbias.start) )
 save $saved
 op
-let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+let degen = v(xdut.xbias.degen)
 * kept in the const plot, which both transients see. An op that fell into the dead
-* state would make a dead run look started, so the forced point must carry 2 uA or
-* more: the core runs 15 to 32 uA over the corners
+* state would make a dead run look started, so the forced point must hold 10 mV or
+* more on R_T: the core runs 15 to 32 uA through about 4.4 kohm over the corners
 setplot const
-let iref_forced = op1.iref
-let forced_ok = op1.iref gt 2e-6
+let degen_forced = op1.degen
+let forced_ok = op1.degen gt 10e-3
 setplot op1
-let iref_op_ua = iref*1e6
-echo "iref_op_ua = $&iref_op_ua"
+let degen_op_mv = degen*1e3
+echo "degen_op_mv = $&degen_op_mv"
 
 * run 0: supply ramp; run 1: dead start
 set settle_worst = 0
@@ -58,13 +62,14 @@ foreach run 0 1
   end
   let tfrom = tramp*(1 - $run)
   let tlen = tstop_ramp*(1 - $run) + tstop_dead*$run
-  let iref = @m.xdut.xbias.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
-  let istart = @m.xdut.xbias.xcore.xms3.msky130_fd_pr__nfet_01v8[id]
+  let degen = v(xdut.xbias.degen)
+  * injector's gate to source, 0.55 V or more below zero once released
+  let hold = v(xdut.gate_n) - v(xdut.xbias.start)
   let common = (v(ifp) + v(ifn))/2
   let last = length(time) - 1
   * latest time at which any line is more than 1% from its value at the run's end
   let tout = 0
-  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) iref common
+  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) degen common
     let wave = $name
     let final = wave[last]
     let outside = abs(wave - final) gt 0.01*abs(final)
@@ -72,16 +77,16 @@ foreach run 0 1
     let tout = tout + (tline - tout)*(tline gt tout)
   end
   * a dead, stuck or unreleased bias gets the run's length
-  let started = (abs(iref[last]/iref_forced - 1) lt 0.05)*forced_ok
-  let released = abs(istart[last]) lt 0.01*abs(iref[last])
+  let started = (abs(degen[last]/degen_forced - 1) lt 0.05)*forced_ok
+  let released = hold[last] ge 0.55
   let valid = started*released
   let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)
   let settle_us = settle*1e6
-  let iref_ua = iref[last]*1e6
-  let istart_ua = istart[last]*1e6
+  let degen_mv = degen[last]*1e3
+  let hold_v = hold[last]
   echo "$label run: settle $&settle_us us"
-  echo "$label run: reference $&iref_ua uA"
-  echo "$label run: injector $&istart_ua uA"
+  echo "$label run: degen $&degen_mv mV"
+  echo "$label run: gate_n - start $&hold_v V"
   let worst = $settle_worst
   let worst = worst + (settle_us - worst)*(settle_us gt worst)
   set settle_worst = "$&worst"

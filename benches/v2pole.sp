@@ -4,12 +4,13 @@
 
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
+venable enable 0 {vdd}
 vep ep 0 0
 ven en 0 0
 xrf rfp rfn ep en rf_port
 vlop lop 0 0
 vlon lon 0 0
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 * differential test current, as the signal drives v2
 iv2p 0 xdut.xgm.v2p dc 0 ac 1

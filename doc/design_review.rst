@@ -208,3 +208,56 @@ Findings of the review of the first cut
        (``-pinvector``), so the deck's level is the only one
      - Extractor tests ``level_from_raw``, ``level_differs_between_runs``,
        ``level_vector_missing`` and ``level_given_twice``
+
+Findings of the review of power-down, device stress and the whole core drawn
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R23
+     - high
+     - en low with the LO at 3.5 dBm: vlo, left to its replica with its feed off, drains
+       toward 0.35 V while the couplers keep swinging the switch gates 0.55 V around it and
+       the IF sits at vdd, so each switch sees 2.2 V from gate to drain at 1.98 V
+     - vlo parked at vdd by a PMOS switch on en (xpdlo), as vbp is; the replica's foot opened
+       by xpdq so it draws nothing from vlo
+     - ``stress`` bench (HL, LP, en low and a supply ramp, LO running), row ``stress_excess``
+       at every corner on the six extracted cells
+   * - R24
+     - medium
+     - en low with the mode pin held high: the mode pin's pull-down sinks 3 to 10 uA from the
+       pin's driver, over the 1 uA budget
+     - modeb is a NAND of mode and en, so power-down forces LP; the pull-down's gate is on en
+     - ``pdcurrent`` bench, row ``pd_current`` at every corner with the mode pin high and low
+   * - R25
+     - medium
+     - A stress limit at the supply fails on round-off: the mode block's rail-spanning devices
+       carry about 1 mV of LO ripple
+     - The row judges the excess over vdd, 20 mV or less, and prints the device and instant
+     - ``stress`` bench, row ``stress_excess``; case ``stress_*`` of ``make test`` for the
+       command's reading of devices and of ngspice's lines
+   * - R26
+     - medium
+     - The drawn bias is extracted flat: the start-up criteria's ``@m`` currents, the wake
+       criterion and the loop break at gate_k inside the cell would error or judge the
+       schematic only
+     - Criteria on labelled nets (v(degen) against the forced start's; v(gate_n) - v(start)
+       of 0.55 V or more); gate_k a port of lasmira_bias joined to gate_n in the top; the
+       headroom bench reads bias and load devices through shadows on labelled nets
+     - ``startup``, ``startup_mismatch``, ``wake``, ``loopgain`` and ``headroom`` run on the
+       extracted bias; ``fault_startup_injector_gate`` and ``fault_wake_start_held`` caught;
+       case ``headroom_shadow_sizes`` of ``make test``
+   * - R27
+     - high
+     - With the bias and load drawn, faults planted as schematic patches reach no simulation
+     - Each such fault patches the cell's layout script, and its ``build`` remakes the cell
+     - Faults check of ``signoff/lasmira.toml``: ``fault_startup_injector_gate``,
+       ``fault_wake_start_held``, ``fault_load_rl_narrow`` (``fault_load_rl_long`` stays a
+       listed miss, ``signoff/pending``)

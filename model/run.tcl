@@ -168,7 +168,7 @@ proc agree {card} {
         [include $::env(SIGNOFF_NETLIST)]] $parameters $body]]
     set transistors [dict get [fit::read_figures $log cg_db] cg_db]
 
-    set dut {^xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira$}
+    set dut {^xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira$}
     if {[regsub -all -line $dut $text "ndut rfp rfn lop lon ifp ifn vdd 0 lasmira_fit" text] != 1} {
         error "benches/cg.sp: the mixer's line '$dut' is not there once"
     }

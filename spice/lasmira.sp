@@ -1,6 +1,6 @@
 * lasmira: linearized double-balanced downconversion mixer, top level
 
-.subckt lasmira vdd vss rfp rfn lop lon ifp ifn mode
+.subckt lasmira vdd vss rfp rfn lop lon ifp ifn mode en
 
 xgm rfp rfn op on vg1 vg1h vg3 vg5h vbp vbph vdd vss lasmira_gm
 xlpkp op sp lasmira_lpk
@@ -8,8 +8,9 @@ xlpkn on sn lasmira_lpk
 xquad sp sn gp gn ifp ifn vss lasmira_quad
 xlo lop lon gp gn vlo vss lasmira_lo_ac
 xload ifp ifn vbp vbph vdd vss lasmira_load
-xbias vdd vss vg1 vg3 vg5 vbp vlo lasmira_bias
-xmode mode vg1 vg5 vbp vg1h vg5h vbph vdd vss lasmira_mode
+* gate_k joined to gate_n here, so the loopgain bench can break the loop outside the cell
+xbias vdd vss en pd gate_n gate_n vg1 vg3 vg5 vbp vlo lasmira_bias
+xmode mode en vg1 vg5 vbp vg1h vg5h vbph pd vdd vss lasmira_mode
 
 * wire loads between the blocks, estimated from the floorplan; the drawn gm and quad bring
 * their own nets' capacitance from extraction

@@ -1,8 +1,8 @@
-* lasmira_bias: cascode constant-gm bias and the replica lines of the signal path
+* lasmira_bias: cascode constant-gm bias, the replica lines of the signal path, power-down
 
-* The loop is its own subcircuit with the gate of the K side as a port, so that the
-* loopgain bench can break it there; lasmira_bias ties gate_k to gate_n.
-.subckt lasmira_bias_core vdd vss gate_p gate_n gate_k cascode_p cascode_n
+* One flat cell, as its extraction is. gate_k, the gate of the K side, is a port that the
+* top joins to gate_n, so that the loopgain bench can break the loop outside the cell.
+.subckt lasmira_bias vdd vss en pd gate_n gate_k vg1 vg3 vg5 vbp vlo
 
 * PMOS mirror, 22 uA a side; L 0.5 and 1 uA/um keep Vsg near 1.2 V at ss_cold,
 * since the pfet_01v8 threshold is about 1 V
@@ -38,19 +38,15 @@ xmn4 cascode_p gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.
 * narrow diode, about 0.33 V more Vsg than the mirror: the mirror keeps 0.2 V of Vsd
 xmp4 cascode_p cascode_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start-up: weak pull-up, 1.6 to 4.4 uA over the corners
-xms1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up: weak pull-up, 1.6 to 4.4 uA over the corners; off in power-down, so its
+* current does not flow through the start node's switch
+xms1 start pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * release: pulls start low once gate_n reaches its working level
-xms2 start gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2 start gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * injector from vdd into gate_n, held 0.55 V or more below Vgs = 0 once running.
 * Fed from vdd, not from gate_p, so it cannot clamp gate_p to gate_n in a
 * weak-inversion false state
 xms3 vdd start gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-.ends lasmira_bias_core
-
-
-.subckt lasmira_bias_lines vdd vss gate_p gate_n cascode_p cascode_n vg1 vg3 vg5 vbp vlo
 
 * vg1: 37 mirror fingers, 210 uA, into a 1/20 copy of M1 at its finger width, so I1 is
 * 4.2 mA at tt
@@ -88,7 +84,9 @@ xmp9 vlo gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.0
 * switch replica at the switches' current density at the LO crossing
 xswr vlo vlo source_quad vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * source_quad, about 1.1 V at 1.98 V and -40 C, where it binds
-xrq source_quad vss vss sky130_fd_pr__res_high_po w=1.41 l=85
+xrq source_quad foot_quad vss sky130_fd_pr__res_high_po w=1.41 l=85
+* opens the replica in power-down, where vlo is parked at vdd; 10 um is 0.2% of xrq
+xpdq foot_quad en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * noise caps, replica outputs only; the slowest line, vlo, settles with about 60 ns
 * about 1.5 pF on vg1
@@ -103,10 +101,18 @@ xcb vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.5
 * about 0.8 pF on vlo
 xcl vss vlo vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.ends lasmira_bias_lines
+* power-down: every line parked where its devices are off. Off while running, so
+* minimum size; their leakage against the lines' 22 uA or more moves nothing
+xpdgp gate_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdcp cascode_p en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdgn gate_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdcn cascode_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdst start pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vg1 and vg3 carry 1.5 and 0.8 pF: 2 um parks them in tens of ns
+xpdg1 vg1 pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdg3 vg3 pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vlo at vdd, not left to its replica: the LO keeps swinging the switch gates around it
+xpdlo vlo en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-
-.subckt lasmira_bias vdd vss vg1 vg3 vg5 vbp vlo
-xcore vdd vss gate_p gate_n gate_n cascode_p cascode_n lasmira_bias_core
-xlines vdd vss gate_p gate_n cascode_p cascode_n vg1 vg3 vg5 vbp vlo lasmira_bias_lines
 .ends lasmira_bias

@@ -1,13 +1,26 @@
-* lasmira_mode: HL/LP gate switches
+* lasmira_mode: HL/LP gate switches and the power-down logic
 
-.subckt lasmira_mode mode vg1 vg5 vbp vg1h vg5h vbph vdd vss
+.subckt lasmira_mode mode en vg1 vg5 vbp vg1h vg5h vbph pd vdd vss
 
-* weak pull-down, about 10 uA, so an open pin selects LP
-xmpd mode vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak pull-downs, about 10 uA, so an open pin selects LP or power-down. The mode pin's
+* is gated by en: in power-down a mode pin held high would sink it from its driver
+xmpd mode en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xepd en vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* mode inverter
+* pd, the inverse of en, for the bias's NMOS park switches
+xpip pd en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpin pd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* modeb, NAND of mode and en: power-down forces LP
 xmip modeb mode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmin modeb mode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmiq modeb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* series pair twice the inverter's width
+xmin modeb mode nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmio nand en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hl, the inverse of modeb, for the vbp switches
+xhip hl modeb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhin hl modeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vg1 and vg5 sit mid-rail, 0.92 to 1.2 V. At ss_cold an NMOS with its gate at vdd is
 * off there (0.67 V of Vgs against 0.92 V of threshold under the source-body bias), so
@@ -28,9 +41,9 @@ xd5 vg5h modeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * vbp sits 1.2 V or more under vdd, where an NMOS with its gate at vdd conducts at
 * every corner and a PMOS with its gate at vss is off
 * vbp to vbph in HL; 2 um: 1.1 kohm or less at every corner
-xnb vbph mode vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb vbph hl vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vbph to vdd in LP; 2 um: a few ns on vbph
-xub vbph mode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xub vbph hl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * local MOS caps, so the switched gates stay at AC ground behind the switch
 * about 2 pF on vg1h in two pieces: 33 ohm at 2.4 GHz

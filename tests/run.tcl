@@ -484,12 +484,15 @@ proc device_sizes {path} {
 }
 
 case headroom_shadow_sizes {
-    set drawn [dict merge [device_sizes [file join $root spice lasmira_gm.sp]] \
-        [device_sizes [file join $root spice lasmira_quad.sp]]]
+    set drawn [dict create]
+    foreach cell {gm quad load bias} {
+        set drawn [dict merge $drawn [device_sizes [file join $root spice lasmira_$cell.sp]]]
+    }
     set channel [open [file join $root benches headroom.sp] r]
     set count 0
     foreach line [split [read $channel] \n] {
-        if {![regexp {^(xs\w+) .* shadow_([np]) w=(\S+) nf=(\S+)$} $line -> shadow kind w nf]} {
+        if {![regexp {^(xs\w+) .* shadow_([np]) w=(\S+)(?: l=(\S+))? nf=(\S+)$} $line -> \
+                shadow kind w l nf]} {
             continue
         }
         set name [expr {[string match xsw* $shadow] ? $shadow : "xm[string range $shadow 2 end]"}]
@@ -497,15 +500,16 @@ case headroom_shadow_sizes {
             error "$shadow stands for $name, which the drawn cells do not hold"
         }
         lassign [dict get $drawn $name] dw dl dnf
-        set l [expr {$kind eq "n" ? 0.15 : 0.35}]
+        if {$l eq {}} { set l [expr {$kind eq "n" ? 0.15 : 0.35}] }
         if {$w != $dw || $nf != $dnf || $l != $dl} {
             error "$shadow is w=$w l=$l nf=$nf, $name is w=$dw l=$dl nf=$dnf"
         }
         incr count
     }
     close $channel
-    if {$count != 16} {
-        error "$count shadow devices read, expected 16"
+    # gm 12, quad 4, load 4, bias 21
+    if {$count != 41} {
+        error "$count shadow devices read, expected 41"
     }
 }
 
@@ -690,6 +694,94 @@ case model_instance_nodes {
     check_instance "ndut rfp rfn lop lon ifp ifn vdd 0 lasmira_fit"
     refused {7 nodes} {check_instance "ndut rfp rfn lop lon ifp ifn vdd lasmira_fit"}
     refused {not one} {check_instance "* no model here"}
+}
+
+# The stress command: its reading of a netlist, its ngspice lines and its pick of the worst
+source [file join $root tools stress.tcl]
+
+proc stress_devices {} {
+    set cells [stress::subcircuits [list [file join $::cases stress_cells.sp]]]
+    return [stress::expand $cells stress_top xdut. {gate drain 0 0}]
+}
+
+# One nfet from g to d and s, one pfet in a nested cell: three devices, a resistor dropped
+case stress_netlist_read {
+    set devices [stress_devices]
+    set want {{xdut.xm1 drain gate 0} {xdut.xm2 0 0 0} {xdut.xi.xp xdut.inner drain 0}}
+    if {$devices ne $want} { error "devices '$devices', expected '$want'" }
+    set pairs [stress::pairs $devices]
+    # xm1: gate-0, gate-drain, drain-0; xp: drain-inner, inner-0 (drain-0 again); xm2 none.
+    # inner is a node of stress_top, where xi names it
+    set keys [lsort [dict keys $pairs]]
+    set want [lsort {{0 gate} {drain gate} {0 drain} {drain xdut.inner} {0 xdut.inner}}]
+    if {$keys ne $want} { error "pairs '$keys', expected '$want'" }
+    if {[dict get $pairs {0 drain}] ne {xdut.xm1 xdut.xi.xp}} {
+        error "pair drain-0 names '[dict get $pairs {0 drain}]'"
+    }
+}
+
+# Known swing: gate 1.0 + 0.9 sin, drain 0.4, the source at -0.3 by a source on node s that
+# the pairs read as node 0's partner: the worst is gate to source, 2.2 V at the sine's peak.
+# A sum in place of a difference would give 1.6 or 2.3, a factor of 2 0.7 or 4.4
+case stress_known_swing {
+    set pairs [dict create {gate s} xg {drain gate} xd {drain s} xds]
+    set deck [file join $build stress_known.cir]
+    set channel [open $deck w]
+    puts $channel "* stress known swing\nvg gate 0 dc 1 sin(1 0.9 1e6)\nvd drain 0 0.4\nvs s 0 -0.3"
+    puts $channel ".tran 1n 2u 0 1n\n.control\nrun"
+    puts $channel [join [stress::control $pairs] \n]
+    puts $channel ".endc\n.end"
+    close $channel
+    set log [file join $build stress_known.log]
+    exec ngspice -b $deck > $log 2>@1
+    lassign [stress::worst $log $pairs] peak instant names a b
+    near "worst (V)" $peak 2.2 1e-3
+    near "instant (us)" [expr {$instant * 1e6}] 0.25 0.01
+    if {$names ne "xg" || "$a $b" ne "gate s"} { error "worst is $names, $a to $b" }
+}
+
+proc stress_log {lines} {
+    set path [file join $::build stress_case.log]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# The larger of two unequal peaks, in both orders
+case stress_worst_both_orders {
+    set pairs [dict create {a b} xone {c d} xtwo]
+    foreach lines {{{pair 0 1.2 1e-9} {pair 1 1.5 2e-9}} {{pair 0 1.5 2e-9} {pair 1 1.2 1e-9}}} \
+            want {{1.5 xtwo c d} {1.5 xone a b}} {
+        lassign [stress::worst [stress_log $lines] $pairs] peak instant names a b
+        if {"$peak $names $a $b" ne $want} { error "picked '$peak $names $a $b', expected '$want'" }
+    }
+}
+
+# A pair missing, printed twice, out of range or garbled fails; so does a missing log
+case stress_log_refused {
+    set pairs [dict create {a b} xone {c d} xtwo]
+    refused {1 of 2 pairs} {stress::worst [stress_log {{pair 0 1.2 1e-9}}] $pairs}
+    refused {out of place} {stress::worst [stress_log {{pair 0 1.2 1e-9} {pair 0 1.3 1e-9}}] $pairs}
+    refused {out of place} {stress::worst [stress_log {{pair 0 1.2 1e-9} {pair 2 1.3 1e-9}}] $pairs}
+    refused {unparsable} {stress::worst [stress_log {{pair 0 1.2 1e-9} {pair 1 nan 1e-9}}] $pairs}
+    refused {no such file|couldn't open} {stress::worst [file join $::build absent.log] $pairs}
+}
+
+# A netlist the command can't read fails
+case stress_netlist_refused {
+    set cells [stress::subcircuits [list [file join $::cases stress_cells.sp]]]
+    refused {4 ports} {stress::expand $cells stress_top xdut. {gate drain 0}}
+    refused {no subcircuit nokit_cell} {stress::expand $cells nokit_cell xdut. {}}
+    dict set cells broken [list {a} [list {xq a b nokit_device}]]
+    refused {neither a kit device} {stress::expand $cells broken xdut. {n}}
+    dict set cells short [list {a} [list {xq a a sky130_fd_pr__nfet_01v8}]]
+    refused {2 nodes} {stress::expand $cells short xdut. {n}}
+    set path [file join $::build stress_open.sp]
+    set channel [open $path w]
+    puts $channel ".subckt open a\nxm a a a a sky130_fd_pr__nfet_01v8"
+    close $channel
+    refused {no .ends} {stress::subcircuits [list $path]}
 }
 
 puts "$passed passed, $failed failed"

@@ -4,12 +4,13 @@
 
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
+venable enable 0 {vdd}
 vep ep 0 dc 0 ac 0.5
 ven en 0 dc 0 ac 0.5 180
 xrf rfp rfn ep en rf_port
 vlop lop 0 0
 vlon lon 0 0
-xdut vdd 0 rfp rfn lop lon ifp ifn mode lasmira
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 * switch state held: sw1 and sw3 on, sw2 and sw4 off
 vgp xdut.gp 0 {vdd}

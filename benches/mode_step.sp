@@ -38,11 +38,11 @@ xm5p vdd vg5h v2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=4.35 as=2.9 pd=31
 xm5n vdd vg5h v2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=4.35 as=2.9 pd=31.74 ps=21.16
 xm9bp v2 vbph vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm9bn v2 vbph vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-cw_vg1 vg1 0 30f
-cw_vg1h vg1h 0 30f
-cw_vg5h vg5h 0 20f
-cw_vbp vbp 0 30f
-cw_vbph vbph 0 20f
+cw_vg1 vg1 0 5f
+cw_vg1h vg1h 0 9f
+cw_vg5h vg5h 0 7f
+cw_vbp vbp 0 15f
+cw_vbph vbph 0 12f
 
 * output on a uniform grid, also the largest step
 .options interp

@@ -21,40 +21,41 @@ xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 * operating point at the bias loop's working point, as in the startup bench
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3
+.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
 
-* output on a grid of 64 points an LO period, also the largest step
+* output on a grid of 32 points an LO period, also the largest step; the lines' levels,
+* averaged over a period, are judged, not the LO's shape
 .options interp
-.tran {1/flo/64} {tstop} 0 {1/flo/64}
+.tran {1/flo/32} {tstop} 0 {1/flo/32}
 
 .control
 save v(xdut.vg1h) v(xdut.vg5h) v(xdut.vbph) v(xdut.vg1) v(xdut.vg5) v(xdut.vbp) ifp ifn
 run
 let n = length(time)
-let dt = 1/flo/64
+let dt = 1/flo/32
 * IF common mode and switched gate lines averaged over the LO period that ends at each
 * sample: the LO ripple and its harmonics are periodic in that window, so they cancel
 * and the 1% test sees the line's level only. The gate lines carry about 1 mV of LO
 * ripple in LP, through the gates of M1b, M5 and M9b, as much as the 1 mV band of a line
 * that ends at 0 V. Every wave is cut to start one period in, where the average begins
 let area = integ((v(ifp) + v(ifn))/2)
-let common = (area[64, n-1] - area[0, n-65])*flo
+let common = (area[32, n-1] - area[0, n-33])*flo
 let area = integ(v(xdut.vg1h))
-let vg1h = (area[64, n-1] - area[0, n-65])*flo
+let vg1h = (area[32, n-1] - area[0, n-33])*flo
 let area = integ(v(xdut.vg5h))
-let vg5h = (area[64, n-1] - area[0, n-65])*flo
+let vg5h = (area[32, n-1] - area[0, n-33])*flo
 let area = integ(v(xdut.vbph))
-let vbph = (area[64, n-1] - area[0, n-65])*flo
+let vbph = (area[32, n-1] - area[0, n-33])*flo
 let whole = v(xdut.vg1)
-let vg1 = whole[64, n-1]
+let vg1 = whole[32, n-1]
 let whole = v(xdut.vg5)
-let vg5 = whole[64, n-1]
+let vg5 = whole[32, n-1]
 let whole = v(xdut.vbp)
-let vbp = whole[64, n-1]
-let tw = time[64, n-1]
+let vbp = whole[32, n-1]
+let tw = time[32, n-1]
 
-let i1 = floor(t1/dt + 0.5) - 64
-let i2 = floor(t2/dt + 0.5) - 64
+let i1 = floor(t1/dt + 0.5) - 32
+let i2 = floor(t2/dt + 0.5) - 32
 let iend = length(tw) - 1
 let iguard = floor(tguard/dt + 0.5)
 

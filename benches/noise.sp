@@ -20,11 +20,36 @@ vgn xdut.gn 0 0
 iifp 0 ifp dc 0 ac 0
 iifn 0 ifn dc 0 ac 0
 
+* a copy of the load at the IF's operating point gives the IF side's own noise (RL and M10)
+* without naming devices, which extraction renames: its lines from DC sources set to the
+* mixer's after the op, its IF held at the mixer's IF DC through 1 H (an open circuit
+* from 0.1 MHz up), and the baseband load's impedance without its noise. The quad's
+* drains, cascoded and high in impedance, are missing on its IF
+xloadcopy ifcp ifcn vbpc vbphc vdd 0 lasmira_load
+rbbc ifcp ifcn 10k noisy=0
+cbcp ifcp 0 1p
+cbcn ifcn 0 1p
+vbpc vbpc 0 0
+vbphc vbphc 0 0
+lholdp ifcp holdp 1
+lholdn ifcn holdn 1
+vholdp holdp 0 0
+vholdn holdn 0 0
+
 .options sparse
 .control
-* squared output density of the IF side (RL and M10), from the per-device summary
-define ifside(n1, n2, n3, n4, n5, n6, n7, n8) n1^2 + n2^2 + n3^2 + n4^2 + n5^2 + n6^2 + n7^2 + n8^2
 let kt4r = 4*1.380649e-23*(273.15 + 27)*100
+
+* the copy at the mixer's operating point
+op
+let line_dc = v(xdut.vbp)
+alter @vbpc[dc] = $&line_dc
+let line_dc = v(xdut.vbph)
+alter @vbphc[dc] = $&line_dc
+let line_dc = v(ifp)
+alter @vholdp[dc] = $&line_dc
+let line_dc = v(ifn)
+alter @vholdn[dc] = $&line_dc
 
 * held gain to the quad: the differential quad current per volt of source at 2.4 GHz, and
 * the load's differential transimpedance at 10 MHz, where the commutated signal lands
@@ -44,18 +69,20 @@ alter @vin[acmag] = 1
 alter @iifp[acmag] = 0
 alter @iifn[acmag] = 0
 
-* the IF-side runs, kept by plot name for below
-noise v(ifp,ifn) vin lin 1 10e6 10e6 1
-set if10_plot = "$curplot"
-noise v(ifp,ifn) vin lin 1 1e6 1e6 1
-set if1_plot = "$curplot"
+* squared output density of the IF side alone, from the copy, at 2.4 GHz, 10 and 1 MHz
+set ifside = ( )
+foreach frequency 2.4e9 10e6 1e6
+  noise v(ifcp,ifcn) vin lin 1 $frequency $frequency 1
+  let ifside_now = onoise_spectrum^2
+  set ifside = ( $ifside $&ifside_now )
+end
+echo "IF side at the copy's output: $ifside V^2/Hz"
 
 * RF side at 2.4 GHz, referred through the held gain at that frequency as the signal is:
 * held switches pass the whole RF current, and switching passes signal and RF-side noise
 * alike into each sideband
 noise v(ifp,ifn) vin lin 1 2.4e9 2.4e9 1
-let ifside_rf = ifside(onoise.m.xdut.xload.xm10ap.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10an.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bp.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bn.msky130_fd_pr__pfet_01v8, onoise_r.xdut.xload.xrlp.rbody, onoise_r.xdut.xload.xrlp.rhead, onoise_r.xdut.xload.xrln.rbody, onoise_r.xdut.xload.xrln.rhead)
-let rfside_in = (onoise_spectrum^2 - ifside_rf)/(onoise_spectrum/inoise_spectrum)^2
+let rfside_in = (onoise_spectrum^2 - $ifside[1])/(onoise_spectrum/inoise_spectrum)^2
 let nf_rf_db = 10*log10(rfside_in/kt4r)
 echo "RF side, held, referred at 2.4 GHz: $&nf_rf_db dB"
 set rfside_in = "$&rfside_in"
@@ -63,12 +90,10 @@ set rfside_in = "$&rfside_in"
 * IF side (RL and M10) at 10 MHz and at 1 MHz, where flicker noise shows, referred through
 * the DSB conversion power gain, 8/pi^2 of the held power gain
 set nf_list = ( )
-foreach plot $if10_plot $if1_plot
-  setplot $plot
-  let ifside_out = ifside(onoise.m.xdut.xload.xm10ap.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10an.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bp.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bn.msky130_fd_pr__pfet_01v8, onoise_r.xdut.xload.xrlp.rbody, onoise_r.xdut.xload.xrlp.rhead, onoise_r.xdut.xload.xrln.rbody, onoise_r.xdut.xload.xrln.rhead)
-  let ifside_in = ifside_out/(8/pi^2*$held_gain^2)
+foreach index 2 3
+  let ifside_in = $ifside[$index]/(8/pi^2*$held_gain^2)
   let nf = 10*log10(($rfside_in + ifside_in)/kt4r)
-  echo "IF side, $plot: $&ifside_in V^2/Hz at the input; DSB estimate $&nf dB"
+  echo "IF side, point $index: $&ifside_in V^2/Hz at the input; DSB estimate $&nf dB"
   set nf_list = ( $nf_list $&nf )
 end
 echo "estimate: DSB noise figure from .noise with the switches held, not a periodic noise analysis"

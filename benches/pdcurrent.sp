@@ -5,7 +5,7 @@
 * The lines park within about 100 ns; the window is whole LO periods, so the couplers'
 * LO current averages out. The LO runs at the band's low end, where it swings the
 * gates furthest
-.param flo=0.78e9 tpark=0.5u twin=1u
+.param flo=0.78e9 tpark=0.2u twin=1u
 .csparam flo={flo} tpark={tpark} twin={twin} vdd={vdd}
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
@@ -18,7 +18,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 .options interp
-.tran {1/flo/64} {tpark+twin} 0 {1/flo/64}
+* 16 points an LO period: a mean current is judged, not the LO's shape
+.tran {1/flo/16} {tpark+twin} 0 {1/flo/16}
 
 .control
 save vdd#branch vmode#branch venable#branch v(xdut.vlo) v(xdut.vg1) v(xdut.vbp) v(xdut.xbias.degen)

@@ -20,9 +20,9 @@ xlo lop lon lo_port alo=0
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
-* forced start: the op is taken at the loop's working point
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3 v(xdut.xbias.start)=0
-.nodeset v(xdut.xbias.degen)=0.08 v(xdut.vg1)=1.0 v(xdut.vg3)=1.1 v(xdut.vbp)=0.5
+* forced start: gate_n at the loop's working point, start low. Nodesets on the other
+* lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
+.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
 * zero-current state; with dead = 0 these are the nodes' values at vdd = 0 anyway.
 * vdd and the pins need theirs too: under uic an unset source node starts at 0 and its
 * step to vdd kicks gate_p 1.4 V above the supply through the mirror's gate capacitance
@@ -34,16 +34,26 @@ xbb ifp ifn bb_load
 * The reference current is v(degen) over R_T, so v(degen) stands for it
 set saved = ( v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) v(xdut.xbias.degen) v(xdut.gate_n) v(xdut.xbias.start) )
 save $saved
-op
-let degen = v(xdut.xbias.degen)
+* The op of the extracted bias and mode block fails at some corners and seeds by the
+* luck of round-off (gmin and source stepping fail, and the transient op ends in the dead
+* state), so an op that ends dead is taken again at two other gmin
+set forced_mv = 0
+foreach conductance 1e-12 1e-13 1e-11
+  if $forced_mv lt 10
+    option gmin = $conductance
+    op
+    let degen_now = v(xdut.xbias.degen)*1e3
+    set forced_mv = "$&degen_now"
+  end
+end
+option gmin = 1e-12
 * kept in the const plot, which both transients see. An op that fell into the dead
 * state would make a dead run look started, so the forced point must hold 10 mV or
 * more on R_T: the core runs 15 to 32 uA through about 4.4 kohm over the corners
 setplot const
-let degen_forced = op1.degen
-let forced_ok = op1.degen gt 10e-3
-setplot op1
-let degen_op_mv = degen*1e3
+let degen_forced = $forced_mv*1e-3
+let forced_ok = degen_forced gt 10e-3
+let degen_op_mv = $forced_mv
 echo "degen_op_mv = $&degen_op_mv"
 
 * run 0: supply ramp; run 1: dead start

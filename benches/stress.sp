@@ -7,7 +7,10 @@
 * 1 us, HL, LO running from the start. The LO runs at the band's low end, where the
 * gates swing furthest
 .param flo=0.78e9 tramp=1u aemf=44.72m
-.param tstop={150n + run_ramp*2.85u}
+* the ramp run lasts until the bias has settled at its slow cold corner (1 us after the
+* ramp, bias_startup); it takes 32 points an LO period against 64 in the others, so a
+* sampled peak there can read up to 0.5% of a gate's LO swing low (about 3 mV)
+.param tstop={150n + run_ramp*2.15u} steps={64 - 32*run_ramp}
 .param hl={run_hl + run_ramp} on={1 - run_off} tones={run_hl + run_lp}
 vdd vdd 0 dc {vdd} pwl(0 {(1 - run_ramp)*vdd} {tramp} {vdd})
 vmode mode 0 dc {hl*vdd} pwl(0 {(1 - run_ramp)*hl*vdd} {tramp} {hl*vdd})
@@ -21,7 +24,8 @@ xlo lop lon lo_port flo={flo}
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3 v(xdut.xbias.start)=0
-.nodeset v(xdut.xbias.degen)=0.08 v(xdut.vg1)=1.0 v(xdut.vg3)=1.1 v(xdut.vbp)=0.5
+* forced start: gate_n at the loop's working point, start low. Nodesets on the other
+* lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
+.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
 .options interp
-.tran {1/flo/64} {tstop} 0 {1/flo/64}
+.tran {1/flo/steps} {tstop} 0 {1/flo/steps}

@@ -17,21 +17,32 @@ xlo lop lon lo_port flo={flo}
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.gate_p)=0.6 v(xdut.xbias.cascode_n)=1.0 v(xdut.xbias.cascode_p)=0.3 v(xdut.xbias.start)=0
-.nodeset v(xdut.xbias.degen)=0.08 v(xdut.vg1)=1.0 v(xdut.vg3)=1.1 v(xdut.vbp)=0.5
+* forced start: gate_n at the loop's working point, start low. Nodesets on the other
+* lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
+.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
 .options interp
 
 .control
 set saved = ( v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) v(xdut.xbias.degen) v(xdut.gate_n) v(xdut.xbias.start) )
 save $saved
 * forced start, as in the startup bench: 10 mV or more on R_T
-op
-let degen = v(xdut.xbias.degen)
+* The op of the extracted bias and mode block fails at some corners and seeds by the
+* luck of round-off (gmin and source stepping fail, and the transient op ends in the dead
+* state), so an op that ends dead is taken again at two other gmin
+set forced_mv = 0
+foreach conductance 1e-12 1e-13 1e-11
+  if $forced_mv lt 10
+    option gmin = $conductance
+    op
+    let degen_now = v(xdut.xbias.degen)*1e3
+    set forced_mv = "$&degen_now"
+  end
+end
+option gmin = 1e-12
 setplot const
-let degen_forced = op1.degen
-let forced_ok = op1.degen gt 10e-3
-setplot op1
-let degen_op_mv = degen*1e3
+let degen_forced = $forced_mv*1e-3
+let forced_ok = degen_forced gt 10e-3
+let degen_op_mv = $forced_mv
 echo "degen_op_mv = $&degen_op_mv"
 
 alterparam wake=1

@@ -8,7 +8,7 @@ term of the current that reaches the Gilbert quad (derivative superposition). PM
 the transconductor and current sources at the IF keep the quad's current high and the load's drop
 low. A resistive load drives the baseband input. A cascode constant-gm bias with start-up devices
 sets every current, and a mode pin turns the auxiliary path and part of the input and bleeders off
-for low power.
+for low power. An enable pin powers the whole IP down to leakage.
 
 Block diagram
 -------------
@@ -26,11 +26,13 @@ Block diagram
                |           [ bias: cascode constant-gm, start-up, replicas ]    | RL, CL, | |
                |              -> vg1 vg3 vg5 vbp vlo                            | M10a/b  | |
                |                                                                +---------+ |
-     mode -----+---------->[ mode: inverter and gate switches ] -> vg1h vg5h vbph          |
+     mode, en -+---------->[ mode: NAND, pd inverter, gate switches ] -> vg1h vg5h vbph, pd |
                +------------------------------------------------------------------------+
 
-lasmira_gm and lasmira_quad are drawn. The peaking inductor (lpk) is a lumped model with a Q of 10
-at 2.4 GHz and is not part of the drawn core.
+All six blocks of the core (gm, quad, lo_ac, load, bias, mode) are drawn. The peaking inductor
+(lpk) is a lumped model with a Q of 10 at 2.4 GHz and is not part of the drawn core. The top
+level's wiring is not drawn: the wire loads between blocks are estimated from a floorplan of the
+six cells (``doc/records/floorplan.rst``).
 
 Ports
 -----
@@ -57,7 +59,10 @@ Ports
    * - mode
      - CMOS in
      - 1 for high-linearity mode, 0 for low-power mode; a weak pull-down makes an open pin
-       low-power
+       low-power. The pull-down is off in power-down
+   * - en
+     - CMOS in
+     - 1 for on, 0 for power-down; a weak pull-down makes an open pin power-down
 
 Operating conditions
 --------------------
@@ -84,14 +89,17 @@ Operating conditions
      - every device on; the binding rows are in this mode unless they say otherwise
    * - low-power mode (mode = 0)
      - M1b, M5, M9b and M10b off; three quarters of the bleeder and of the IF sources stay on
+   * - power-down (en = 0)
+     - every bias line parked with its devices off, low-power mode forced, the mode pin's
+       pull-down off; leakage only, with the LO running
 
 Results
 -------
 
 The limits are the specification's, and the rows from headroom on are the project's own. Rows
 ending in ``_lp`` are in low-power mode, the headroom, v2_pole and mode_settle rows cover both
-modes, and the others are in high-linearity mode. lasmira_gm and lasmira_quad are extracted from their layouts
-(capacitance only) in every bench that holds them.
+modes, and the others are in high-linearity mode. The six drawn blocks are extracted from their
+layouts (capacitance only) in every bench that holds them.
 
 .. results: written by tools/datasheet_table.tcl
 
@@ -388,8 +396,12 @@ Not measured
   IIP3 come from transients, S11 from a small-signal analysis with the LO held, and the noise
   figure is an estimate from .noise with the switches held.
 - No inductance was extracted. The peaking inductor is a lumped model with a Q of 10.
-- Only lasmira_gm and lasmira_quad are drawn and extracted, and their extraction is capacitance
-  only. The other blocks are schematics with estimated wire loads.
+- The six blocks are extracted with capacitance only, and the top level's wiring is not drawn:
+  the wires between blocks are loads estimated from a floorplan.
+- The kit's transistor models are valid to 1.95 V on |Vgs|, |Vds| and |Vgd| (SkyWater PDK
+  documentation, Device Details, 1.8V NMOS FET), while the specification's top supply is 1.98 V.
+  Devices that span the whole rail there (in the mode block and the power-down switches) sit
+  1.5% past that domain; the stress row holds every device within 20 mV of the supply.
 - IIP2 comes from the Verilog-A model only (row iip2_model); no transistor-level IIP2 was run.
   The model's IIP3 is not the mixer's (see Model).
 - No ESD, package or bond wire is modelled.

@@ -3,9 +3,11 @@ Design notes
 
 Lasmira's signal path is a common-gate transconductor (lasmira_gm) whose auxiliary device M5
 cancels the cubic term of the current into the quad, a Gilbert quad (lasmira_quad), and a
-resistive load with PMOS current sources at the IF (lasmira_load). The transconductor and the quad
-are drawn and simulated as extracted; the other blocks are schematics. Each figure below names the
-bench and corner it comes from, and whether the gm and quad were extracted.
+resistive load with PMOS current sources at the IF (lasmira_load). All six blocks of the core are now
+drawn and simulated as extracted; lasmira_lpk stays a lumped model. Each figure below names the
+bench and corner it comes from, and which blocks were extracted when it was made: the sections
+before "Power-down, stress and the whole core drawn" were made with the gm and quad extracted
+and the other blocks schematic.
 
 Operating point
 ---------------
@@ -331,6 +333,63 @@ The first crossings run also read modestep as undecided (1000 us) at three cross
 gate lines carry about 1 mV of LO ripple in LP, through the gates of M1b, M5 and M9b, which is as
 wide as the 1 mV band of a line that settles at 0 V. The bench now averages those lines over an
 LO period, as it did the IF common mode.
+
+Power-down, stress and the whole core drawn
+-------------------------------------------
+
+With en low the bias parks every line (gate_p, cascode_p, vbp and vlo at vdd; gate_n,
+cascode_n, start, vg1 and vg3 at vss), xms1 is off by its gate on pd, and the mode block forces
+LP with its pull-down gated by en. Until the core runs after a supply ramp or a wake, vlo is
+held at vdd by xms4, whose gate is start inverted (xmsip, xmsin); the release of start by xms2
+lets vlo go to its replica. All six blocks are drawn (floorplan and wire loads in
+``doc/records/floorplan.rst``); lasmira_lpk stays a lumped model outside the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Release of the injector, v(gate_n) - v(start), short of 0.55 V at tt, 1.98 V, -40 C
+     - xms2 too weak against the pull-up xms1 at the cold, high-supply corner
+     - xms2 widened to w 4, l 1
+   * - The stress command read ``nan`` from a pair's line as a number
+     - Tcl takes nan and inf as doubles
+     - The command accepts only finite decimal numbers, with a test
+   * - With the bias and mode block extracted the forced op of startup, wake and stress fell
+       into the dead state at some corners and seeds (degen -0.008 mV), and startup read the
+       run's length
+     - Newton, gmin and source stepping fail by round-off (the same deck converged under
+       ngspice's default settings); nodesets on degen, vbp and gate_p made it fail more often
+     - Nodesets on gate_n and start only; an op that ends dead is taken again at gmin 1e-13
+       and 1e-11; the stress command also requires 10 mV on R_T at the end of every run but
+       power-down, since a dead core would pass it
+   * - The stress ramp run read 583 mV over the supply at tt (ifn to gn, 1.08 us), extracted
+     - After the ramp vlo sat near 0 V while the core started, the LO swung the switch gates
+       0.58 V below it and the IF sat at vdd
+     - vlo held at vdd until the core runs: xms4 from vdd, gated by start inverted. A
+       follower from start (an nfet) was tried first and held vlo only to 0.55 V, since start
+       sits near 1.2 V while the core starts: 24 mV over (schematic)
+   * - The noise bench failed on the extracted load
+     - It read RL's and M10's noise by device name, which extraction renames
+     - A copy of the load at the mixer's operating point, held by 1 H at the IF's DC, gives
+       the IF side's noise without names
+   * - pdcurrent, modestep and the stress ramp ran past their time-outs on the six extracted
+       cells (the bias alone is 178 transistors, one a finger)
+     - 64 points an LO period, and a 0.5 us wait in pdcurrent
+     - 16 points a period in pdcurrent (a mean current), 32 in modestep (period averages) and
+       in the stress ramp (a sampled peak reads up to 0.5% of the swing low), pdcurrent's
+       wait 0.2 us
+   * - Drawing lasmira_bias: 180 li.3 and 332 m1.2 errors along the gate contacts
+     - The generator's box includes the n-well, so the pfet rows sat 0.085 um above the ties
+       drawn for them
+     - Rows placed by the box's lower edge and the real margin below the channel; ties of
+       long-gate devices at most 2 um wide (m1.3ab); level-1 pads grown to the metal1 area
+       rule; tap strips' metal1 flush with the ring
+   * - fault_startup_injector_gate no longer failed its row once the bias was drawn (R27)
+     - It patched the schematic, which no simulation reads once the cell has its layout
+     - It patches the layout script (``injector_gate``), and its build remakes the cell
 
 Run times
 ---------

@@ -227,7 +227,9 @@ Findings of the review of power-down, device stress and the whole core drawn
        toward 0.35 V while the couplers keep swinging the switch gates 0.55 V around it and
        the IF sits at vdd, so each switch sees 2.2 V from gate to drain at 1.98 V
      - vlo parked at vdd by a PMOS switch on en (xpdlo), as vbp is; the replica's foot opened
-       by xpdq so it draws nothing from vlo
+       by xpdq so it draws nothing from vlo. The stress bench's ramp run then found the same
+       stress while the core starts (583 mV over the supply at tt, extracted), so vlo is also
+       held at vdd by xms4, gated by start inverted, until the core runs
      - ``stress`` bench (HL, LP, en low and a supply ramp, LO running), row ``stress_excess``
        at every corner on the six extracted cells
    * - R24

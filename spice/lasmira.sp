@@ -12,18 +12,21 @@ xload ifp ifn vbp vbph vdd vss lasmira_load
 xbias vdd vss en pd gate_n gate_n vg1 vg3 vg5 vbp vlo lasmira_bias
 xmode mode en vg1 vg5 vbp vg1h vg5h vbph pd vdd vss lasmira_mode
 
-* wire loads between the blocks, estimated from the floorplan; the drawn gm and quad bring
-* their own nets' capacitance from extraction
-cw_gp gp vss 20f
-cw_gn gn vss 20f
-cw_ifp ifp vss 20f
-cw_ifn ifn vss 20f
-cw_vg1 vg1 vss 30f
-cw_vg1h vg1h vss 30f
-cw_vg3 vg3 vss 30f
-cw_vg5h vg5h vss 20f
-cw_vbp vbp vss 30f
-cw_vbph vbph vss 20f
-cw_vlo vlo vss 20f
+* wire loads between the blocks, from the floorplan of the six drawn cells (Floorplan of the
+* six drawn cells, Wire lengths and loads): 0.1 fF/um of routed length
+cw_gp gp vss 7f
+cw_gn gn vss 7f
+cw_ifp ifp vss 3f
+cw_ifn ifn vss 3f
+cw_vg1 vg1 vss 5f
+cw_vg1h vg1h vss 9f
+cw_vg3 vg3 vss 7f
+cw_vg5 vg5 vss 4f
+cw_vg5h vg5h vss 7f
+cw_vbp vbp vss 15f
+cw_vbph vbph vss 12f
+cw_vlo vlo vss 12f
+cw_pd pd vss 2f
+cw_en en vss 6f
 
 .ends lasmira

@@ -47,6 +47,14 @@ xms2 start gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 * Fed from vdd, not from gate_p, so it cannot clamp gate_p to gate_n in a
 * weak-inversion false state
 xms3 vdd start gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vlo hold: vlo parked at vdd, as in power-down, until the core runs. Left to its
+* replica, vlo sat near 0 V after a supply ramp while the LO swung the switch gates
+* 0.58 V below it under an IF at vdd (2.38 V from gate to drain at tt); a follower from
+* start, which sits near 1.2 V while the core starts, held it only to 0.55 V (1.82 V).
+* hold is start inverted: low while start is high, high once xms2 releases start
+xms4 vlo hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsip hold start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsin hold start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vg1: 37 mirror fingers, 210 uA, into a 1/20 copy of M1 at its finger width, so I1 is
 * 4.2 mA at tt

@@ -768,6 +768,30 @@ case stress_log_refused {
     refused {no such file|couldn't open} {stress::worst [file join $::build absent.log] $pairs}
 }
 
+# v(degen) at the run's end: a ramp to 80 mV read at its end, not its start or peak
+case stress_degen_known {
+    set deck [file join $::build stress_degen.cir]
+    set channel [open $deck w]
+    puts $channel "* stress degen probe\n.subckt inner\nvd degen 0 pwl(0 0 0.5u 0.12 1u 0.08)"
+    puts $channel "rd degen 0 1k\n.ends\n.subckt outer\nxbias inner\n.ends\nxdut outer"
+    puts $channel ".tran 10n 1u\n.control\nrun"
+    puts $channel [join [stress::degen_probe] \n]
+    puts $channel ".endc\n.end"
+    close $channel
+    set log [file join $::build stress_degen.log]
+    exec ngspice -b $deck > $log 2>@1
+    set value [stress::degen_end $log]
+    if {abs($value - 80) > 0.01} { error "degen_end_mv $value, expected 80" }
+}
+
+# A degen line missing, printed twice or garbled fails
+case stress_degen_refused {
+    refused {0 degen_end_mv lines} {stress::degen_end [stress_log {{pair 0 1.2 1e-9}}]}
+    refused {2 degen_end_mv lines} {stress::degen_end [stress_log {{degen_end_mv = 1} {degen_end_mv = 2}}]}
+    refused {unparsable} {stress::degen_end [stress_log {{degen_end_mv = nan}}]}
+    refused {unparsable} {stress::degen_end [stress_log {{degen_end_mv = }}]}
+}
+
 # A netlist the command can't read fails
 case stress_netlist_refused {
     set cells [stress::subcircuits [list [file join $::cases stress_cells.sp]]]

@@ -114,7 +114,7 @@ proc source_of {run_folder curve} {
         return [list long "schematic, every block" short "schematic"]
     }
     set kind [expr {$resistors ? "with resistance" : "capacitance only"}]
-    set names [join $extracted { and }]
+    set names [cell_list $extracted]
     set rest [expr {$schematic ? ", the other blocks schematic" : ""}]
     set short_rest [expr {$schematic ? ", other blocks schematic" : ""}]
     return [list long "$names extracted from their layouts ($kind)$rest" \

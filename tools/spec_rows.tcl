@@ -35,13 +35,19 @@ proc spec_rows {paths} {
 # Model, schematic or extracted. signoff calls a run schematic while any block in it is, so a
 # deck's instances say which drawn cells it holds; model benches fit the Verilog-A model to
 # the cells (model/run.tcl). DRAWN lists the cells with a layout, DECKS maps bench to deck.
+# "gm", "gm and quad", "gm, quad and load"
+proc cell_list {cells} {
+    if {[llength $cells] < 3} { return [join $cells { and }] }
+    return "[join [lrange $cells 0 end-1] {, }] and [lindex $cells end]"
+}
+
 proc figure_source {bench netlist drawn decks} {
     set extracted [lmap cell $drawn {string map {lasmira_ {}} $cell}]
     if {[string match model_* $bench]} {
         if {$extracted eq {}} {
             return "model, fitted to the schematic"
         }
-        return "model, fitted to extracted [join $extracted { and }] and the rest schematic"
+        return "model, fitted to extracted [cell_list $extracted], the rest schematic"
     }
     if {$netlist ne "schematic" || ![dict exists $decks $bench]} {
         return $netlist
@@ -56,5 +62,5 @@ proc figure_source {bench netlist drawn decks} {
     if {$used eq {}} {
         return $netlist
     }
-    return "extracted [join $used { and }], the rest schematic"
+    return "extracted [cell_list $used], the rest schematic"
 }

@@ -156,7 +156,30 @@ proc stress::save_line {pairs} {
             if {$node ne "0"} { lappend nodes "v($node)" }
         }
     }
-    return "save [lsort -unique $nodes]"
+    return "save [lsort -unique [concat $nodes [list v(xdut.xbias.degen)]]]"
+}
+
+# ngspice control lines that print v(degen) at the run's end, in mV
+proc stress::degen_probe {} {
+    return [list "let degen_wave = v(xdut.xbias.degen)" \
+        "let degen_end_mv = 1000*degen_wave\[length(degen_wave) - 1\]" \
+        "echo \"degen_end_mv = \$&degen_end_mv\""]
+}
+
+# v(degen) at a run's end from its log, in mV; one finite number or an error
+proc stress::degen_end {log} {
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline -line {^degen_end_mv = (.*)$} $text]
+    if {[llength $found] != 2} {
+        error "$log: [expr {[llength $found] / 2}] degen_end_mv lines, not one"
+    }
+    set value [string trim [lindex $found 1]]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$log: unparsable degen_end_mv '$value'"
+    }
+    return $value
 }
 
 # The worst pair of a run's log: {volts instant devices a b}; every pair must have printed
@@ -240,14 +263,26 @@ proc stress::main {} {
     puts "devices = [llength $devices]"
     puts "node_pairs = [dict size $pairs]"
 
-    set probe [concat [list .control run] [control $pairs] [list .endc]]
+    set probe [concat [list .control run] [control $pairs] [degen_probe] [list .endc]]
     set worst {}
     set runs {hl lp off ramp}
     foreach run $runs {
         set flags [lmap each $runs {expr {$each eq $run ? "run_$each=1" : "run_$each=0"}}]
-        set log [ngspice $folder stress_$run [concat [list ".include $header" \
-            ".include $netlist" ".param [join $flags]" ".include $deck" \
-            ".[save_line $pairs]"] $probe]]
+        # The op of the extracted bias can end in the dead state by the luck of round-off
+        # (as in benches/startup.sp), and a dead bias would pass here, so a run whose core
+        # is not running at its end (10 mV or more on R_T) is taken again at two other
+        # gmin. Power-down parks the core and is taken once.
+        foreach conductance {1e-12 1e-13 1e-11} {
+            set log [ngspice $folder stress_$run [concat [list ".include $header" \
+                ".include $netlist" ".param [join $flags]" ".options gmin=$conductance" \
+                ".include $deck" ".[save_line $pairs]"] $probe]]
+            set degen [degen_end $log]
+            if {$run eq "off" || $degen >= 10} break
+        }
+        puts "degen_end_${run}_mv = $degen"
+        if {$run ne "off" && $degen < 10} {
+            error "stress_$run: the core is not running at the run's end, v(degen) $degen mV at three gmin"
+        }
         lassign [worst $log $pairs] peak instant names a b
         set excess [expr {1000 * ($peak - $vdd)}]
         puts [format "%s: %.4g V, %.4g mV over the supply at %.4g ns, %s to %s, %s" $run $peak \

@@ -20,11 +20,33 @@ vgn xdut.gn 0 0
 iifp 0 ifp dc 0 ac 0
 iifn 0 ifn dc 0 ac 0
 
+* a copy of the load at the IF's operating point for the IF side's own noise, as in
+* benches/noise.sp
+xloadcopy ifcp ifcn vbpc vbphc vdd 0 lasmira_load
+rbbc ifcp ifcn 10k noisy=0
+cbcp ifcp 0 1p
+cbcn ifcn 0 1p
+vbpc vbpc 0 0
+vbphc vbphc 0 0
+lholdp ifcp holdp 1
+lholdn ifcn holdn 1
+vholdp holdp 0 0
+vholdn holdn 0 0
+
 .options sparse
 .control
-* squared output density of the IF side (RL and M10), from the per-device summary
-define ifside(n1, n2, n3, n4, n5, n6, n7, n8) n1^2 + n2^2 + n3^2 + n4^2 + n5^2 + n6^2 + n7^2 + n8^2
 let kt4r = 4*1.380649e-23*(273.15 + 27)*100
+
+* the copy at the mixer's operating point
+op
+let line_dc = v(xdut.vbp)
+alter @vbpc[dc] = $&line_dc
+let line_dc = v(xdut.vbph)
+alter @vbphc[dc] = $&line_dc
+let line_dc = v(ifp)
+alter @vholdp[dc] = $&line_dc
+let line_dc = v(ifn)
+alter @vholdn[dc] = $&line_dc
 
 * held gain to the quad: the differential quad current per volt of source at 2.4 GHz
 ac lin 1 2.4e9 2.4e9
@@ -44,18 +66,21 @@ alter @iifp[acmag] = 0
 alter @iifn[acmag] = 0
 
 * RF side at 2.4 GHz, referred through the held gain at that frequency, as the noise bench
+noise v(ifcp,ifcn) vin lin 1 2.4e9 2.4e9 1
+let ifside_now = onoise_spectrum^2
+set ifside_rf = "$&ifside_now"
 noise v(ifp,ifn) vin lin 1 2.4e9 2.4e9 1
-let ifside_rf = ifside(onoise.m.xdut.xload.xm10ap.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10an.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bp.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bn.msky130_fd_pr__pfet_01v8, onoise_r.xdut.xload.xrlp.rbody, onoise_r.xdut.xload.xrlp.rhead, onoise_r.xdut.xload.xrln.rbody, onoise_r.xdut.xload.xrln.rhead)
-let rfside_in = (onoise_spectrum^2 - ifside_rf)/(onoise_spectrum/inoise_spectrum)^2
+let rfside_in = (onoise_spectrum^2 - $ifside_rf)/(onoise_spectrum/inoise_spectrum)^2
 let nf_rf_db = 10*log10(rfside_in/kt4r)
 echo "nf_rf_db = $&nf_rf_db"
 set rfside_in = "$&rfside_in"
 
-* IF side (RL and M10) over the baseband, referred through 8/pi^2 of the held power gain at
-* each frequency. A swept noise run leaves its spectra in the plot before the integrated one
-noise v(ifp,ifn) vin dec 10 1e5 1e8 1
+* IF side (RL and M10, from the copy) over the baseband, referred through 8/pi^2 of the held
+* power gain at each frequency. A swept noise run leaves its spectra in the plot before the
+* integrated one
+noise v(ifcp,ifcn) vin dec 10 1e5 1e8 1
 setplot previous
-let ifside_out = ifside(onoise.m.xdut.xload.xm10ap.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10an.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bp.msky130_fd_pr__pfet_01v8, onoise.m.xdut.xload.xm10bn.msky130_fd_pr__pfet_01v8, onoise_r.xdut.xload.xrlp.rbody, onoise_r.xdut.xload.xrlp.rhead, onoise_r.xdut.xload.xrln.rbody, onoise_r.xdut.xload.xrln.rhead)
+let ifside_out = onoise_spectrum^2
 let load_ohm = {$load_plot}.load_ohm
 let held_gain = $quad_per_volt*load_ohm
 let ifside_in = ifside_out/(8/pi^2*held_gain^2)

@@ -1,0 +1,664 @@
+# lasmira_bias: cascode constant-gm bias, start-up, replica lines, power-down switches
+#
+# Rows, top down, in one n-well: the mirror row (xmp1, xmp2, their cascodes and every
+# line's mirror device, 118 fingers of one generator device at L 0.5), then the small
+# pfets. In the substrate: the NMOS cascodes, the K array (K K unit K K), the gate_n
+# units, the switches and replicas, the MOS capacitors, and the resistors laid along x.
+# Gate contacts are on top only: gate lines run above each row in metal1, and source and
+# drain strips run down in metal1 to metal2 bands below the row, or to the tap strip
+# under it for a supply. Metal3 drops carry a net from its bands and lines to its own
+# metal4 lane.
+
+# ---- drawing helpers ----
+proc ongrid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    paint $layer
+}
+
+# via1 on a metal1 strip, with the wider metal1 patch that via.5a wants
+proc via1 {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
+}
+
+# tap strip, p or n, under local interconnect and metal1; metal1 as wide as the strip,
+# so that a strip butting the ring joins it
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}]
+    rect li $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+proc ring {kind x1 y1 x2 y2} {
+    tap $kind $x1 $y1 [expr {$x1 + 0.6}] $y2
+    tap $kind [expr {$x2 - 0.6}] $y1 $x2 $y2
+    tap $kind $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    tap $kind $x1 [expr {$y2 - 0.6}] $x2 $y2
+}
+
+proc pin {net layer x y} {
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    label $net c $layer
+    port make
+}
+
+proc netlabel {net layer x y} {
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    label $net c $layer
+}
+
+# ---- finger order, as in lasmira_gm ----
+proc abba {n a b} {
+    set sequence {}
+    for {set pair 0} {$pair < $n} {incr pair} {
+        if {$pair % 2 == 0} { lappend sequence $a $b } else { lappend sequence $b $a }
+    }
+    return $sequence
+}
+
+# fingers {gate outer inner} into one diffusion {gates strips}; each finger must share a
+# strip with the one before it
+proc chain {fingers} {
+    lassign [lindex $fingers 0] gate first second
+    set next [lrange [lindex $fingers 1] 1 2]
+    if {$first in $next && $second ni $next} { lassign [list $second $first] first second }
+    set gates [list $gate]; set strips [list $first $second]
+    foreach finger [lrange $fingers 1 end] {
+        lassign $finger gate first second
+        if {[lindex $strips end] eq $first} {
+            lappend strips $second
+        } elseif {[lindex $strips end] eq $second} {
+            lappend strips $first
+        } else {
+            error "finger $finger shares no strip"
+        }
+        lappend gates $gate
+    }
+    return [list $gates $strips]
+}
+
+# ---- rows ----
+# An island is {name w l gates strips}: one generator device, w per finger, gates one
+# net a finger, strips one net a strip. name "dummy" marks an end dummy. Islands sit
+# left to right from x0, gap apart, channels centred on the row's centre line.
+proc pitch {l} { expr {$l + 0.29} }
+
+# the instance's box reaches this far below the channel: the poly end, and in a pfet
+# the n-well around it
+proc margin {type} { expr {$type eq "n" ? 0.13 : 0.31} }
+
+# x of every strip and pad before anything is drawn: {strips pads islands x1}
+proc plan {type islands x0 gap} {
+    set x $x0
+    set strips {}; set pads {}; set placed {}
+    set last [expr {[llength $islands] - 1}]
+    set index 0
+    foreach island $islands {
+        lassign $island name w l gates nets
+        set nf [llength $gates]
+        if {$l < 0.25 && $nf > 1} { error "$name: at l $l the generator alternates its gate contacts" }
+        if {[llength $nets] != $nf + 1} { error "$name: $nf fingers need [expr {$nf + 1}] strips" }
+        set p [pitch $l]
+        set middle [expr {$x + $nf * $p / 2.0 + 0.145}]
+        set h [expr {$w / 2.0}]
+        set half [expr {max($l / 2.0 - 0.02, $type eq "n" ? 0.145 : 0.155)}]
+        set dummy [expr {$name eq "dummy" ? ($index == 0 ? "l" : "r") : ""}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend strips [list [lindex $nets $i] [expr {$middle + ($i - $nf / 2.0) * $p}] $h $name]
+        }
+        for {set i 0} {$i < $nf} {incr i} {
+            lappend pads [list [lindex $gates $i] [expr {$middle + ($i + 0.5 - $nf / 2.0) * $p}] \
+                              $h $l $half $name]
+        }
+        lappend placed [list $name $w $l $nf $middle $dummy]
+        set x [expr {$x + $nf * $p + 0.29 + $gap}]
+        incr index
+    }
+    return [dict create strips $strips pads $pads islands $placed x0 $x0 \
+                x1 [expr {$x - $gap}] type $type]
+}
+
+# signal nets' band levels below the row: first fit along x. Returns {net level ...}.
+proc pack {plan supplies {order {}}} {
+    set spans {}
+    foreach strip [dict get $plan strips] {
+        lassign $strip net x h name
+        if {$net in $supplies} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set nets [lsort -command [list bywidth $spans] [dict keys $spans]]
+    set levels {}; set taken {}
+    foreach net [concat $order [lmap n $nets { if {$n in $order} continue; set n }]] {
+        lassign [dict get $spans $net] x1 x2
+        set level 0
+        while 1 {
+            set free 1
+            foreach {other span} $taken {
+                lassign $span level_other o1 o2
+                if {$level_other == $level && $x1 - 1.0 < $o2 && $o1 - 1.0 < $x2} { set free 0 }
+            }
+            if {$free} break
+            incr level
+        }
+        dict set levels $net $level
+        lappend taken $net [list $level $x1 $x2]
+    }
+    return $levels
+}
+proc bywidth {spans a b} {
+    lassign [dict get $spans $a] a1 a2; lassign [dict get $spans $b] b1 b2
+    expr {($b2 - $b1) > ($a2 - $a1) ? 1 : ($b2 - $b1) < ($a2 - $a1) ? -1 : 0}
+}
+
+# draw a planned row with its channels centred on yc
+proc place {name plan yc} {
+    set type [dict get $plan type]
+    set device sky130::sky130_fd_pr__[expr {$type eq "n" ? "nfet" : "pfet"}]_01v8
+    set index 0
+    foreach island [dict get $plan islands] {
+        lassign $island device_name w l nf middle
+        set cell ${name}_${device_name}_$index
+        box [ongrid $middle]um [ongrid $yc]um [ongrid $middle]um [ongrid $yc]um
+        magic::gencell $device $cell w $w l $l nf $nf guard 0 full_metal 1 topc 1 botc 0
+        lassign [box values] box_x1 box_y1 box_x2 box_y2
+        select cell $cell
+        move e [ongrid [expr {$middle - ($box_x1 + $box_x2) / 2.0}]]um
+        move n [ongrid [expr {$yc - $w / 2.0 - [margin $type] - $box_y1}]]um
+        select clear
+        incr index
+    }
+    dict set plan yc $yc
+    return $plan
+}
+
+# top of the gate contacts, metal1 and local interconnect {m1_y1 m1_y2 li_y1 li_y2}
+proc padys {plan h} {
+    set y [expr {[dict get $plan yc] + $h}]
+    if {[dict get $plan type] eq "n"} { set near {0.16 0.39 0.19 0.36} } else { set near {0.205 0.435 0.235 0.405} }
+    lmap d $near { expr {$y + $d} }
+}
+
+# y of a gate line level above the row {y1 y2}
+proc level_y {plan level} {
+    set hmax 0
+    foreach pad [dict get $plan pads] { set hmax [expr {max($hmax, [lindex $pad 2])}] }
+    set top [lindex [padys $plan $hmax] 1]
+    set y1 [expr {$top + 0.25 + $level * 0.55}]
+    return [list $y1 [expr {$y1 + 0.3}]]
+}
+
+# joins one gate pad to the line at level: metal1 for level 0, local interconnect
+# under level 0 for level 1. A metal1 tie stays under 3 um wide, or a long gate's tie
+# becomes huge metal (met1.3b) beside its strips.
+proc tie {plan pad level} {
+    lassign $pad net x h l half
+    lassign [padys $plan $h] m1_y1 m1_y2 li_y1 li_y2
+    lassign [level_y $plan $level] y1 y2
+    if {$level == 0} {
+        set half [expr {min($half, 1.0)}]
+        rect m1 [expr {$x - $half}] $m1_y1 [expr {$x + $half}] $y2
+    } else {
+        # the short gate's pad, left alone, is under metal1's least area
+        rect m1 [expr {$x - $half}] $m1_y1 [expr {$x + $half}] [expr {$m1_y2 + 0.1}]
+        set li_half [expr {max($l / 2.0, 0.17)}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect li [expr {$x - $li_half}] $li_y1 [expr {$x + $li_half}] [expr {$y + 0.085}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# the pads of islands (all of the row's for "*") on net
+proc padsof {plan net {islands *}} {
+    set out {}
+    foreach pad [dict get $plan pads] {
+        if {[lindex $pad 0] ne $net} continue
+        if {$islands ne "*" && [lindex $pad 5] ni $islands} continue
+        lappend out $pad
+    }
+    return $out
+}
+
+# gate line {net level islands}: metal1 over the pads it joins, each tied to it.
+# Returns {x1 x2 y1 y2}.
+proc gateline {plan line} {
+    lassign $line net level islands
+    set pads [padsof $plan $net $islands]
+    if {![llength $pads]} { error "no $net pads in $islands" }
+    set xs [lsort -real [lmap pad $pads { lindex $pad 1 }]]
+    set half [lindex [lindex $pads 0] 4]
+    set x1 [expr {[lindex $xs 0] - $half}]
+    set x2 [expr {[lindex $xs end] + $half}]
+    lassign [level_y $plan $level] y1 y2
+    rect m1 $x1 $y1 $x2 $y2
+    foreach pad $pads { tie $plan $pad $level }
+    return [list $x1 $x2 $y1 $y2]
+}
+
+# end dummies: gate to the outer strip
+proc dummies {plan} {
+    foreach island [dict get $plan islands] {
+        lassign $island name w l nf middle side
+        if {$side eq ""} continue
+        set p [pitch $l]
+        set h [expr {$w / 2.0}]
+        set outer [expr {$side eq "l" ? $middle - $p / 2.0 : $middle + $p / 2.0}]
+        lassign [padys $plan $h] m1_y1 m1_y2
+        set half [expr {max($l / 2.0 - 0.02, [dict get $plan type] eq "n" ? 0.145 : 0.155)}]
+        rect m1 [expr {$outer - 0.115}] [expr {[dict get $plan yc] + $h - 0.2}] \
+            [expr {$outer + 0.115}] $m1_y2
+        rect m1 [expr {min($outer - 0.115, $middle - $half)}] $m1_y1 \
+            [expr {max($outer + 0.115, $middle + $half)}] $m1_y2
+    }
+}
+
+# strips down: supplies to the tap strip whose top is at tap_top, signals to their
+# band at its level below the row. Returns {net {x1 x2 y1 y2} ...}.
+proc bands {plan levels supplies tap_top {reach {}}} {
+    set yc [dict get $plan yc]
+    set hmax 0
+    foreach strip [dict get $plan strips] { set hmax [expr {max($hmax, [lindex $strip 2])}] }
+    set bottom [expr {$yc - $hmax}]
+    set out {}
+    foreach strip [dict get $plan strips] {
+        lassign $strip net x h
+        set top [expr {$yc - $h + 0.1}]
+        if {$net in $supplies} {
+            rect m1 [expr {$x - 0.115}] [expr {$tap_top - 0.2}] [expr {$x + 0.115}] $top
+            continue
+        }
+        set y2 [expr {$bottom - 0.3 - [dict get $levels $net] * 0.6}]
+        set y1 [expr {$y2 - 0.4}]
+        rect m1 [expr {$x - 0.115}] [expr {$y1 + 0.04}] [expr {$x + 0.115}] $top
+        via1 $x [expr {$y1 + 0.04}] [expr {$y2 - 0.04}]
+        if {[dict exists $out $net]} {
+            lassign [dict get $out $net] x1 x2
+            dict set out $net [list [expr {min($x1, $x - 0.2)}] [expr {max($x2, $x + 0.2)}] $y1 $y2]
+        } else {
+            dict set out $net [list [expr {$x - 0.2}] [expr {$x + 0.2}] $y1 $y2]
+        }
+    }
+    foreach {net band} $reach {
+        lassign [dict get $out $net] x1 x2 y1 y2
+        lassign $band r1 r2
+        dict set out $net [list [expr {min($x1, $r1)}] [expr {max($x2, $r2)}] $y1 $y2]
+    }
+    foreach {net band} $out {
+        lassign $band x1 x2 y1 y2
+        foreach {other band_other} $out {
+            lassign $band_other o1 o2 oy1
+            if {$other ne $net && abs($oy1 - $y1) < 0.01 && $x1 - 0.3 < $o2 && $o1 - 0.3 < $x2} {
+                error "bands $net and $other meet"
+            }
+        }
+        rect m2 $x1 $y1 $x2 $y2
+    }
+    return $out
+}
+
+# a row's band zone, from the top of the tap strip below to the lowest channel edge
+proc depth {levels} {
+    set n 0
+    foreach {net level} $levels { set n [expr {max($n, $level + 1)}] }
+    return [expr {$n ? 0.4 + $n * 0.6 : 0.5}]
+}
+
+# the tallest finger of a plan, half its width
+proc hmax {plan} {
+    set h 0
+    foreach strip [dict get $plan strips] { set h [expr {max($h, [lindex $strip 2])}] }
+    return $h
+}
+
+# ---- drops and lanes ----
+# A drop joins a band (m2) or a line (m1) at x, y to metal3; every drop of a net then
+# rises or falls to the net's metal4 lane.
+proc drop {net layer x y} {
+    global drops
+    if {$layer eq "m1"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    lappend drops($net) [list $x $y]
+}
+
+# drop on a band or line {x1 x2 y1 y2} at the fraction f of its length (or at x)
+proc on {box f} {
+    lassign $box x1 x2 y1 y2
+    return [list [expr {$x1 + 0.3 + $f * ($x2 - $x1 - 0.6)}] [expr {($y1 + $y2) / 2.0}]]
+}
+proc at {box x} {
+    lassign $box x1 x2 y1 y2
+    if {$x < $x1 || $x > $x2} { error "x $x off {$box}" }
+    return [list $x [expr {($y1 + $y2) / 2.0}]]
+}
+
+# lanes: {net y} ...; a net without a lane has its drops on one x, joined straight.
+# Every metal3 and metal4 piece is checked against the other nets' before it is drawn.
+proc lanes {lane_ys edge ports} {
+    global drops
+    set m3 {}; set m4 {}
+    foreach net [array names drops] {
+        set xs [lmap d $drops($net) { lindex $d 0 }]
+        set ys [lmap d $drops($net) { lindex $d 1 }]
+        if {[dict exists $lane_ys $net]} {
+            set lane [dict get $lane_ys $net]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set x2 [expr {$net in $ports ? $edge : [tcl::mathfunc::max {*}$xs] + 0.3}]
+            lappend m4 [list $net $x1 [expr {$lane - 0.3}] $x2 [expr {$lane + 0.3}]]
+            foreach d $drops($net) {
+                lassign $d x y
+                lappend m3 [list $net [expr {$x - 0.3}] [expr {min($y, $lane) - 0.3}] \
+                                [expr {$x + 0.3}] [expr {max($y, $lane) + 0.3}]]
+                rect via3 [expr {$x - 0.16}] [expr {$lane - 0.16}] [expr {$x + 0.16}] [expr {$lane + 0.16}]
+            }
+        } else {
+            set x [lindex $xs 0]
+            foreach other $xs { if {abs($other - $x) > 0.001} { error "$net: drops on x $xs and no lane" } }
+            lappend m3 [list $net [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+                            [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]]
+        }
+    }
+    set clashes {}
+    foreach {layer pieces} [list m3 $m3 m4 $m4] {
+        set n [llength $pieces]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $pieces $i] a ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $pieces $j] b bx1 by1 bx2 by2
+                if {$a eq $b} continue
+                if {$ax1 - 0.3 < $bx2 && $bx1 - 0.3 < $ax2 && $ay1 - 0.3 < $by2 && $by1 - 0.3 < $ay2} {
+                    lappend clashes "$layer $a [format {%.2f %.2f %.2f %.2f} $ax1 $ay1 $ax2 $ay2] against $b [format {%.2f %.2f %.2f %.2f} $bx1 $by1 $bx2 $by2]"
+                }
+            }
+        }
+        foreach piece $pieces { rect $layer {*}[lrange $piece 1 end] }
+    }
+    if {[llength $clashes]} { puts [join $clashes \n]; error "[llength $clashes] clashes" }
+}
+
+# ---- the cell ----
+load lasmira_bias
+units microns
+drc off
+
+set left 2.0                   ;# rows start here, ring at 0 to 0.6
+
+# mirror row: mirror, cascodes and every line's mirror device, L 0.5, 5 um fingers
+set mirror [concat \
+    [abba 4 {gate_p vdd left_p} {cascode_p left_p gate_n}] \
+    [abba 4 {gate_p vdd right_p} {cascode_p right_p gate_p}] \
+    [lrepeat 12 {gate_p vdd vg3}] [lrepeat 16 {gate_p vdd vlo}] \
+    [abba 37 {gate_p vdd feed1} {cascode_p feed1 vg1}]]
+set plan_p1 [plan p [list {dummy 5 0.5 vdd {vdd vdd}} [list mirror 5 0.5 {*}[chain $mirror]] \
+    {dummy 5 0.5 vdd {vdd vdd}}] $left 0.27]
+
+# small pfets; the gate nets of a group share one line
+set plan_p2 [plan p {
+    {xmp4 2 0.6 cascode_p {cascode_p vdd}} {xmp3 1 0.6 cascode_p {vdd cascode_n}}
+    {xpdgp 1 0.15 en {gate_p vdd}} {xpdcp 1 0.15 en {vdd cascode_p}}
+    {xms1 0.42 4 pd {vdd start}}
+    {xpdlo 2 0.15 en {vdd vlo}} {xpdbp 2 0.15 en {vdd vbp}}
+    {xm9r 5.25 0.35 vbp {vdd vbp}} {xcb 10 10 vbp {vdd vdd}}
+    {xmsip 1 0.15 start {vdd hold}} {xms4 2 0.15 hold {vdd vlo}}} $left 3.0]
+
+# NMOS cascodes, L 0.5
+set plan_n1 [plan n {
+    {dummy 4 0.5 vss {vss vss}}
+    {xmn1c 4 0.5 {cascode_n cascode_n} {left_n gate_n left_n}}
+    {xmn2c 4 0.5 {cascode_n cascode_n} {right_n gate_p right_n}}
+    {xmn7c 4 0.5 {cascode_n cascode_n} {tap5 vg5 tap5}}
+    {dummy 4 0.5 vss {vss vss}}} $left 3.0]
+
+# the K array and its unit, common-centroid: K K unit K K
+set plan_n2 [plan n {
+    {dummy 2 1 vss {vss vss}}
+    {k12 2 1 {gate_k gate_k gate_k gate_k} {degen right_n degen right_n degen}}
+    {unit 2 1 {gate_n gate_n} {vss left_n vss}}
+    {k34 2 1 {gate_k gate_k gate_k gate_k} {degen right_n degen right_n degen}}
+    {dummy 2 1 vss {vss vss}}} $left 0.27]
+
+# gate_n units of the lines and the start-up release
+set units [concat [lrepeat 2 {gate_n vss cascode_p}] [lrepeat 2 {gate_n vss tap5}] \
+               [lrepeat 4 {gate_n vss vbp}]]
+set plan_n3 [plan n [list {dummy 2 1 vss {vss vss}} [list units 2 1 {*}[chain $units]] \
+    {xms2 4 1 gate_n {vss start}} {dummy 2 1 vss {vss vss}}] $left 0.27]
+
+# switches and replicas; switch_gate and injector_gate are the two gates joined below
+set plan_n4 [plan n {
+    {xpdgn 1 0.15 pd {vss gate_n}} {xpdcn 1 0.15 pd {vss cascode_n}}
+    {xpdg1 2 0.15 pd {vss vg1}} {xpdg3 2 0.15 pd {vss vg3}}
+    {xpdst 1 0.15 switch_gate {vss start}}
+    {xpdqa 5 0.15 en {vss foot_quad}} {xpdqb 5 0.15 en {foot_quad vss}}
+    {xms3 1 0.5 injector_gate {gate_n vdd}}
+    {xm3r 1 0.15 vg3 {source3 vg3}} {xm1c 6 0.15 vg3 {vg1 drain1}}
+    {xm1r 5 0.15 vg1 {drain1 vss}} {xswr 2.5 0.15 vlo {vlo source_quad}}
+    {xmn3 1 2.2 cascode_n {cascode_n vss}} {xmsin 1 0.15 start {hold vss}}} $left 3.0]
+
+# MOS capacitors on the replica outputs
+set plan_n5 [plan n {
+    {xc1 10 10 {vg1 vg1} {vss vss vss}} {xc3 10 10 vg3 {vss vss}}
+    {xc5 5 10 vg5 {vss vss}} {xcl 10 10 vlo {vss vss}}} $left 3.0]
+
+set levels_p1 [pack $plan_p1 vdd]
+set levels_p2 [pack $plan_p2 vdd]
+set levels_n1 [pack $plan_n1 vss]
+set levels_n2 [pack $plan_n2 vss]
+set levels_n3 [pack $plan_n3 vss]
+set levels_n4 [pack $plan_n4 vss]
+set levels_n5 [pack $plan_n5 vss]
+
+set right [expr {2.0 + max([dict get $plan_p1 x1], [dict get $plan_p2 x1], [dict get $plan_n1 x1],
+    [dict get $plan_n2 x1], [dict get $plan_n3 x1], [dict get $plan_n4 x1], [dict get $plan_n5 x1], 94)}]
+set cell_right [expr {$right + 0.6}]
+
+# ---- resistors, laid along x ----
+# R_T is the middle of three, the outer two dummies; xry and xr5 on its line
+proc resistor {name l nx x y} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l $l nx $nx guard 0
+    select cell $name
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    move to [ongrid $x]um [ongrid [expr {$y - ($y2 - $y1) / 2.0}]]um
+    select clear
+    # centres of its two contacts, left and right
+    set reach [expr {($l - 0.16) / 2.0 + 1.08}]
+    set middle [expr {$x + $reach + 1.08}]
+    return [list [expr {$middle - $reach}] [expr {$middle + $reach}] [expr {$middle + $reach + 1.08}]]
+}
+proc contact {x y} {
+    rect m1 [expr {$x - 1.0}] [expr {$y - 0.6}] [expr {$x + 1.0}] [expr {$y + 0.6}]
+}
+set res_pitch 1.89             ;# the generator's, nx 3
+set yq 2.6
+set yt [expr {$yq + 0.705 + 2.0 + $res_pitch + 0.705}]
+lassign [resistor xrq 85 1 $left $yq] xq1 xq2 xq_end
+lassign [resistor xrt 17.8 3 $left $yt] xt1 xt2 xt_end
+lassign [resistor xry 25.8 1 [expr {$xt_end + 2.0}] $yt] xy1 xy2 xy_end
+lassign [resistor xr5 24.4 1 [expr {$xy_end + 2.0}] $yt] x51 x52 x5_end
+set tap_r [expr {$yt + $res_pitch + 0.705 + 1.6}]
+
+# vss ends: the dummies' left ends to the ring; R_T's right end and both dummies' joined
+# and taken up to the tap strip; xry's right end up to it too. R_T's left end is degen.
+foreach dy [list [expr {-$res_pitch}] $res_pitch] {
+    rect m1 0.3 [expr {$yt + $dy - 0.6}] [expr {$xt1 + 1.0}] [expr {$yt + $dy + 0.6}]
+}
+rect m1 [expr {$xt2 - 1.0}] [expr {$yt - $res_pitch - 0.6}] [expr {$xt2 + 1.0}] [expr {$yt + $res_pitch + 0.6}]
+rect m1 [expr {$xt2 - 0.5}] $yt [expr {$xt2 + 0.5}] [expr {$tap_r + 0.3}]
+rect m1 [expr {$xt1 - 1.0}] [expr {$yt - 0.6}] [expr {$xt1 + 1.5}] [expr {$yt + 0.6}]
+rect m1 [expr {$xy2 - 0.5}] $yt [expr {$xy2 + 0.5}] [expr {$tap_r + 0.3}]
+foreach x [list $xq1 $xq2 $xy1 $x51 $x52] y [list $yq $yq $yt $yt $yt] { contact $x $y }
+
+# ---- rows, bottom up ----
+# each row: tap strip, band zone, channels, gate lines; returns the next tap's bottom
+proc stack_row {name plan levels tap_y top_level} {
+    set bottom [expr {$tap_y + 0.6 + [depth $levels]}]
+    set placed [place $name $plan [expr {$bottom + [hmax $plan]}]]
+    return [list $placed [expr {[lindex [level_y $placed $top_level] 1] + 0.45}]]
+}
+
+tap p 0.6 $tap_r $right [expr {$tap_r + 0.6}]
+lassign [stack_row n5 $plan_n5 $levels_n5 $tap_r 0] row_n5 tap_n4
+tap p 0.6 $tap_n4 $right [expr {$tap_n4 + 0.6}]
+lassign [stack_row n4 $plan_n4 $levels_n4 $tap_n4 1] row_n4 tap_n3
+tap p 0.6 $tap_n3 $right [expr {$tap_n3 + 0.6}]
+lassign [stack_row n3 $plan_n3 $levels_n3 $tap_n3 0] row_n3 tap_n2
+tap p 0.6 $tap_n2 $right [expr {$tap_n2 + 0.6}]
+lassign [stack_row n2 $plan_n2 $levels_n2 $tap_n2 1] row_n2 tap_n1
+tap p 0.6 $tap_n1 $right [expr {$tap_n1 + 0.6}]
+lassign [stack_row n1 $plan_n1 $levels_n1 $tap_n1 0] row_n1 ring_p_top
+ring p 0 0 $cell_right [expr {$ring_p_top + 0.6}]
+
+set ring_n_bottom [expr {$ring_p_top + 0.6 + 1.6}]
+lassign [stack_row p2 $plan_p2 $levels_p2 $ring_n_bottom 0] row_p2 tap_p1
+tap n 0.6 $tap_p1 $right [expr {$tap_p1 + 0.6}]
+lassign [stack_row p1 $plan_p1 $levels_p1 $tap_p1 1] row_p1 ring_n_top
+ring n 0 $ring_n_bottom $cell_right [expr {$ring_n_top + 0.6}]
+rect nwell -0.4 [expr {$ring_n_bottom - 0.4}] [expr {$cell_right + 0.4}] [expr {$ring_n_top + 1.0}]
+set cell_top [expr {$ring_n_top + 1.0}]
+
+# ---- gates, dummies, bands ----
+foreach row {p1 p2 n1 n2 n3 n4 n5} { dummies [set row_$row] }
+
+# a gate line carried on at its level to x1 .. x2 {x1 x2 y1 y2}
+proc extend {plan level line x1 x2} {
+    lassign [level_y $plan $level] y1 y2
+    rect m1 $x1 $y1 $x2 $y2
+    if {![llength $line]} { return [list $x1 $x2 $y1 $y2] }
+    lassign $line l1 l2
+    return [list [expr {min($l1, $x1)}] [expr {max($l2, $x2)}] $y1 $y2]
+}
+
+set gate_p_p1 [gateline $row_p1 {gate_p 0 *}]
+set cascode_p_p1 [extend $row_p1 1 [gateline $row_p1 {cascode_p 1 *}] 2.7 5.0]
+set cascode_p_p2 [gateline $row_p2 {cascode_p 0 {xmp4 xmp3}}]
+set en_p2 [gateline $row_p2 {en 0 {xpdgp xpdcp}}]
+set pd_p2 [gateline $row_p2 {pd 0 xms1}]
+set en_lo_p2 [gateline $row_p2 {en 0 {xpdlo xpdbp}}]
+set vbp_p2 [gateline $row_p2 {vbp 0 {xm9r xcb}}]
+set start_p2 [gateline $row_p2 {start 0 xmsip}]
+set hold_p2 [extend $row_p2 0 [gateline $row_p2 {hold 0 xms4}] 51.7 54.5]
+set cascode_n_n1 [gateline $row_n1 {cascode_n 0 *}]
+set gate_k_n2 [gateline $row_n2 {gate_k 0 *}]
+set gate_n_n2 [extend $row_n2 1 [gateline $row_n2 {gate_n 1 *}] 6.7 10.5]
+set gate_n_n3 [gateline $row_n3 {gate_n 0 *}]
+set vg3_n4 [gateline $row_n4 {vg3 0 *}]
+set vg1_n4 [gateline $row_n4 {vg1 0 *}]
+set vlo_n4 [extend $row_n4 0 [gateline $row_n4 {vlo 0 *}] 43.4 44.1]
+set cascode_n_n4 [gateline $row_n4 {cascode_n 0 *}]
+set inverter_n4 [gateline $row_n4 {start 0 xmsin}]
+set vg1_n5 [gateline $row_n5 {vg1 0 *}]
+set vg3_n5 [gateline $row_n5 {vg3 0 *}]
+set vg5_n5 [gateline $row_n5 {vg5 0 *}]
+set vlo_n5 [gateline $row_n5 {vlo 0 *}]
+
+# The start switch's gate and the injector's gate each join their net by one tie.
+# The pd line runs on at level 0 over xpdst's gate and the en line at level 1; over
+# xms3's gate a start stub runs at level 0 and a vss stub, taken up to the tap strip,
+# at level 1.
+set start_switch_gate pd
+set injector_gate start
+set switch_pad [lindex [padsof $row_n4 switch_gate] 0]
+set injector_pad [lindex [padsof $row_n4 injector_gate] 0]
+set pd_n4 [extend $row_n4 0 [gateline $row_n4 {pd 0 *}] 13.0 18.8]
+set en_n4 [extend $row_n4 1 [gateline $row_n4 {en 1 *}] 13.7 21.0]
+set injector_x [lindex $injector_pad 1]
+set start_n4 [extend $row_n4 0 {} [expr {$injector_x - 1.45}] [expr {$injector_x + 0.23}]]
+set vss_n4 [extend $row_n4 1 {} [expr {$injector_x - 0.23}] [expr {$injector_x + 1.2}]]
+rect m1 [expr {$injector_x + 0.7}] [lindex $vss_n4 2] [expr {$injector_x + 1.2}] [expr {$tap_n3 + 0.3}]
+tie $row_n4 $switch_pad [dict get {pd 0 en 1} $start_switch_gate]
+tie $row_n4 $injector_pad [dict get {start 0 vss 1} $injector_gate]
+
+# bands, some carried on to their drops
+set bands_p1 [bands $row_p1 $levels_p1 vdd [expr {$tap_p1 + 0.6}]]
+set bands_p2 [bands $row_p2 $levels_p2 vdd [expr {$ring_n_bottom + 0.6}] \
+    {cascode_n {7.0 9.9} gate_p {10.3 12.1} start {22.0 23.9} hold {50.7 52.3}}]
+set bands_n1 [bands $row_n1 $levels_n1 vss [expr {$tap_n1 + 0.6}] \
+    {left_n {5.3 8.0} right_n {10.8 13.3} vg5 {16.5 20.0}}]
+set bands_n2 [bands $row_n2 $levels_n2 vss [expr {$tap_n2 + 0.6}] {left_n {5.3 11.2}}]
+set bands_n3 [bands $row_n3 $levels_n3 vss [expr {$tap_n3 + 0.6}] \
+    {cascode_p {2.7 5.5} tap5 {7.6 8.75}}]
+set bands_n4 [bands $row_n4 $levels_n4 vss [expr {$tap_n4 + 0.6}] \
+    {start {15.9 17.7} vg1 {9.8 40.3} vg3 {13.5 33.8} vlo {43.3 44.0} \
+     source_quad {43.7 45.5} cascode_n {6.1 48.3} hold {51.7 53.3}}]
+set bands_n5 [bands $row_n5 $levels_n5 vss [expr {$tap_r + 0.6}]]
+
+# ---- drops ----
+proc put {net layer box x} { drop $net $layer {*}[at $box $x] }
+foreach {net layer box x} [list \
+    gate_n m2 [dict get $bands_p1 gate_n] 7.01  gate_n m2 [dict get $bands_n1 gate_n] 7.01 \
+    gate_n m1 $gate_n_n2 7.01  gate_n m1 $gate_n_n3 7.01  gate_n m2 [dict get $bands_n4 gate_n] 7.01 \
+    gate_k m1 $gate_k_n2 17.4 \
+    gate_p m1 $gate_p_p1 11.88  gate_p m2 [dict get $bands_p1 gate_p] 11.88 \
+    gate_p m2 [dict get $bands_p2 gate_p] 11.88  gate_p m2 [dict get $bands_n1 gate_p] 11.88 \
+    cascode_p m1 $cascode_p_p1 3.0  cascode_p m1 $cascode_p_p2 3.0 \
+    cascode_p m2 [dict get $bands_p2 cascode_p] 3.0  cascode_p m2 [dict get $bands_n3 cascode_p] 3.0 \
+    cascode_n m2 [dict get $bands_p2 cascode_n] 9.6  cascode_n m1 $cascode_n_n1 9.6 \
+    cascode_n m2 [dict get $bands_n4 cascode_n] 9.6 \
+    cascode_n:diode m1 $cascode_n_n4 48.0  cascode_n:diode m2 [dict get $bands_n4 cascode_n] 48.0 \
+    left_n m2 [dict get $bands_n1 left_n] 5.6  left_n m2 [dict get $bands_n2 left_n] 5.6 \
+    right_n m2 [dict get $bands_n1 right_n] 13.0  right_n m2 [dict get $bands_n2 right_n] 13.0 \
+    degen m2 [dict get $bands_n2 degen] 4.2  degen m1 [list 2.0 4.5 $yt $yt] 4.2 \
+    tap5 m2 [dict get $bands_n1 tap5] 16.0  tap5 m2 [dict get $bands_n3 tap5] 8.45 \
+    vg5 m2 [dict get $bands_n1 vg5] 19.7  vg5 m1 $vg5_n5 47.0  vg5 m1 [list $x52 $x52 $yt $yt] $x52 \
+    start m2 [dict get $bands_n3 start] 16.16  start m2 [dict get $bands_n4 start] 16.16 \
+    start m2 [dict get $bands_p2 start] 23.6  start m1 $start_n4 [expr {$injector_x - 1.05}] \
+    vg1 m2 [dict get $bands_p1 vg1] 40.015  vg1 m1 $vg1_n4 40.015  vg1 m2 [dict get $bands_n4 vg1] 40.015 \
+    vg1:caps m2 [dict get $bands_n4 vg1] 11.0  vg1:caps m1 $vg1_n5 11.0 \
+    vg3 m1 $vg3_n4 33.5  vg3 m2 [dict get $bands_n4 vg3] 33.5  vg3 m1 $vg3_n5 33.5 \
+    vg3 m1 [list $x51 $x51 $yt $yt] $x51 \
+    vg3:mirror m2 [dict get $bands_p1 vg3] 21.0  vg3:mirror m2 [dict get $bands_n4 vg3] 21.0 \
+    vlo m2 [dict get $bands_p1 vlo] 26.4  vlo m2 [dict get $bands_p2 vlo] 26.0 \
+    vlo m1 $vlo_n4 43.745  vlo m2 [dict get $bands_n4 vlo] 43.745  vlo m1 $vlo_n5 54.0 \
+    vbp m2 [dict get $bands_p2 vbp] 33.5  vbp m1 $vbp_p2 33.5  vbp m2 [dict get $bands_n3 vbp] 11.5 \
+    en m1 $en_p2 14.0  en m1 $en_lo_p2 28.6  en m1 $en_n4 14.0 \
+    pd m1 $pd_p2 18.5  pd m1 $pd_n4 18.5 \
+    vdd m2 [dict get $bands_n4 vdd] 29.04  vdd m1 [list 0 $cell_right [expr {$ring_n_bottom + 0.3}] [expr {$ring_n_bottom + 0.3}]] 29.04 \
+    foot_quad m2 [dict get $bands_n4 foot_quad] 23.6  foot_quad m1 [list $xq2 $xq2 $yq $yq] $xq2 \
+    source_quad m2 [dict get $bands_n4 source_quad] 45.2  source_quad m1 [list $xq1 $xq1 $yq $yq] $xq1 \
+    source3 m2 [dict get $bands_n4 source3] 32.34  source3 m1 [list $xy1 $xy1 $yt $yt] $xy1 \
+    start m1 $start_p2 50.735  start m1 $inverter_n4 53.255 \
+    hold m2 [dict get $bands_n4 hold] 52.0  hold m2 [dict get $bands_p2 hold] 52.0  hold m1 $hold_p2 52.0] {
+    put $net $layer $box $x
+}
+
+# ---- lanes ----
+set ports {gate_n gate_k vg1 vg3 vg5 vbp vlo en pd}
+lanes {source_quad 3.6 foot_quad 4.8 source3 9.3 vg3 10.5 vlo 30.0 start 33.0
+       pd 35.38 vbp 39.0 tap5 40.0 gate_n 42.92 gate_k 49.11 vg1 50.5 vg5 53.0 en 73.08} \
+    $cell_right $ports
+
+# ---- labels ----
+# ports, in the schematic's order, the signals on their lanes at the right edge
+set lane_y {gate_n 42.92 gate_k 49.11 vg1 50.5 vg3 10.5 vg5 53.0 vbp 39.0 vlo 30.0 en 73.08 pd 35.38}
+pin vdd m1 0.3 [expr {($ring_n_bottom + $ring_n_top) / 2.0}]
+pin vss m1 0.3 [expr {$tap_r / 2.0}]
+foreach net {en pd gate_n gate_k vg1 vg3 vg5 vbp vlo} {
+    pin $net m4 [expr {$cell_right - 0.3}] [dict get $lane_y $net]
+}
+# inner nets that benches read, each on a band of its own
+foreach {net bands} [list gate_p $bands_p1 left_p $bands_p1 right_p $bands_p1 feed1 $bands_p1 \
+        cascode_p $bands_p2 left_n $bands_n1 right_n $bands_n1 degen $bands_n2 tap5 $bands_n1 \
+        start $bands_n4 drain1 $bands_n4 source3 $bands_n4 source_quad $bands_n4 \
+        foot_quad $bands_n4 cascode_n $bands_n4 hold $bands_p2] {
+    lassign [dict get $bands $net] x1 x2 y1 y2
+    netlabel $net m2 [expr {$x1 + 0.1}] [expr {($y1 + $y2) / 2.0}]
+}
+
+select top cell
+gds write lasmira_bias.gds
+quit -noprompt

@@ -10,7 +10,7 @@ current that reaches the quad. The quad carries 0.7 of the input current, so its
 linear against the signal current that the matched input fixes, while PMOS current sources at the
 IF take half of the quad's current off the load resistors. A pin selects high-linearity mode (aux
 path on) or low-power mode (aux path, a quarter of the input device and part of the bleeder and
-IF sources off).
+IF sources off), and an enable pin powers the IP down to leakage.
 
 ## Blocks
 
@@ -26,20 +26,22 @@ IF sources off).
            |           [ bias: cascode constant-gm, start-up, replicas ]    | RL, CL, | |
            |              -> vg1 vg3 vg5 vbp vlo                            | M10a/b  | |
            |                                                                +---------+ |
- mode -----+---------->[ mode: inverter and gate switches ] -> vg1h vg5h vbph          |
+ mode, en -+---------->[ mode: NAND, pd inverter, gate switches ] -> vg1h vg5h vbph, pd |
            +------------------------------------------------------------------------+
 ```
 
 | cell | file | what it holds |
 |---|---|---|
-| lasmira_gm | spice/lasmira_gm.sp, layout/lasmira_gm.tcl | input common-gate pair M1a/M1b, cascodes M3, aux M5, bleeders M9a/M9b; drawn |
-| lasmira_quad | spice/lasmira_quad.sp, layout/lasmira_quad.tcl | four nfet_01v8 switches; drawn |
-| lasmira_lo_ac | spice/lasmira_lo_ac.sp | LO couplers and gate resistors |
-| lasmira_load | spice/lasmira_load.sp | RL of 325 ohm, PMOS IF current sources M10a/M10b and CL of 2 pF a side |
-| lasmira_bias | spice/lasmira_bias.sp | cascode constant-gm core with start-up, replica lines |
-| lasmira_mode | spice/lasmira_mode.sp | mode inverter, gate switches, weak pull-down on the pin |
-| lasmira_lpk | spice/lasmira_lpk.sp | lumped peaking inductor, Q of 10 at 2.4 GHz (not a kit device) |
-| lasmira | spice/lasmira.sp | top level and estimated wire loads |
+| lasmira_gm | spice/lasmira_gm.sp, layout/lasmira_gm.tcl | input common-gate pair M1a/M1b, cascodes M3, aux M5, bleeders M9a/M9b |
+| lasmira_quad | spice/lasmira_quad.sp, layout/lasmira_quad.tcl | four nfet_01v8 switches |
+| lasmira_lo_ac | spice/lasmira_lo_ac.sp, layout/lasmira_lo_ac.tcl | LO couplers and gate resistors |
+| lasmira_load | spice/lasmira_load.sp, layout/lasmira_load.tcl | RL of 325 ohm, PMOS IF current sources M10a/M10b and CL of 2 pF a side |
+| lasmira_bias | spice/lasmira_bias.sp, layout/lasmira_bias.tcl | cascode constant-gm core with start-up, replica lines, power-down switches, vlo hold |
+| lasmira_mode | spice/lasmira_mode.sp, layout/lasmira_mode.tcl | mode NAND, pd inverter, gate switches, weak pull-downs on both pins |
+| lasmira_lpk | spice/lasmira_lpk.sp | lumped peaking inductor, Q of 10 at 2.4 GHz (not a kit device, outside the drawn core) |
+| lasmira | spice/lasmira.sp | top level and the wire loads between blocks, estimated from a floorplan (doc/records/floorplan.rst) |
+
+All six blocks of the core are drawn; the top level's wiring is not.
 
 ## Ports
 
@@ -50,6 +52,13 @@ IF sources off).
 | lop, lon | LO in | AC-coupled inside; 100 ohm differential source at 3.5 dBm available |
 | ifp, ifn | baseband out | drives a high-impedance baseband input |
 | mode | CMOS in | 1 = high-linearity, 0 = low-power; an open pin is low-power |
+| en | CMOS in | 1 = on, 0 = power-down; an open pin is power-down |
+
+| en | mode | mode of the IP | what runs |
+|---|---|---|---|
+| 1 | 1 | high-linearity (HL) | every device |
+| 1 | 0 | low-power (LP) | M1b, M5, M9b and M10b off |
+| 0 | either | power-down | nothing: every bias line parked with its devices off, LP forced, the mode pin's pull-down off; leakage only |
 
 ## Results
 
@@ -101,17 +110,30 @@ corners misses the headroom row (slow, 85 C, 1.62 V with low poly resistance); i
 
 ## Layout
 
-The transconductor and the quad are drawn by one Magic Tcl script each, with the kit's device
-generators. In lasmira_gm every pair (M1a, M1b, M3, M5, M9a, M9b, p side against n side) is
-interdigitated with dummies at the row ends; in lasmira_quad each row holds one switch pair with
-shared source strips, and the IF nets are cross-coupled between the rows. Both are clean in
-KLayout's DRC deck and Magic's full rules and match their schematics in LVS
-(`signoff/lasmira_gm.toml`, `signoff/lasmira_quad.toml`). The pictures are written by
-`tools/layout_png.py` from the built GDS.
+Each block of the core is drawn by one short Magic Tcl script under `layout/`, with the kit's
+device generators and the matching it needs:
 
-| lasmira_gm | lasmira_quad |
-|---|---|
-| ![lasmira_gm](doc/img/lasmira_gm.png) | ![lasmira_quad](doc/img/lasmira_quad.png) |
+| cell | matching | size (um) |
+|---|---|---|
+| lasmira_gm | every pair (M1a, M1b, M3, M5, M9a, M9b) p against n interdigitated, dummies at the row ends | 39.0 by 34.2 |
+| lasmira_quad | one row a switch pair with shared source strips; IF nets cross-coupled between the rows | 16.4 by 18.6 |
+| lasmira_lo_ac | couplers and gate resistors mirrored gp against gn, equal wire from lop and lon | 58.4 by 49.4 |
+| lasmira_load | RL p and n interdigitated with end dummies; M10a and M10b common-centroid with dummies; CL mirrored | 75.3 by 49.9 |
+| lasmira_bias | the K array and its unit in one common-centroid row (K K unit K K) with dummies; the PMOS mirror, its cascodes and every line's mirror device in one row at L 0.5; R_T between dummy resistors | 101.6 by 84.0 |
+| lasmira_mode | the pass switches in n-wells of their own, tied to the lines they pass | 47.7 by 44.8 |
+
+Each has guard rings and ties, every port and every inner net that a bench reads labelled on
+metal, and its own configuration `signoff/CELL.toml` (kind analog: DRC in KLayout's deck and
+Magic's full rules, LVS, extraction, and one row on that block alone). The pictures are written
+by `tools/layout_png.py` from the built GDS.
+
+| lasmira_gm | lasmira_quad | lasmira_lo_ac |
+|---|---|---|
+| ![lasmira_gm](doc/img/lasmira_gm.png) | ![lasmira_quad](doc/img/lasmira_quad.png) | ![lasmira_lo_ac](doc/img/lasmira_lo_ac.png) |
+
+| lasmira_load | lasmira_bias | lasmira_mode |
+|---|---|---|
+| ![lasmira_load](doc/img/lasmira_load.png) | ![lasmira_bias](doc/img/lasmira_bias.png) | ![lasmira_mode](doc/img/lasmira_mode.png) |
 
 ## Use
 

@@ -138,16 +138,17 @@ by `tools/layout_png.py` from the built GDS.
 ## Use
 
 The project needs ngspice 45, tclsh 8.6 with tcllib, GNU make, Magic (for the layouts), OpenVAF
-(for the model), gnuplot (for `make curves` only), the sky130A kit under `$PDK_ROOT`, and
+(for the model), gnuplot (for `make curves` only), Python with the klayout module (for the layout
+pictures only), the sky130A kit under `$PDK_ROOT`, and
 `signoff`, the machine's sign-off command. `signoff` judges every row of the specification;
 its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the drawn cells into `build/layout/` and the model into `build/model/` |
+| `make` | builds the six drawn cells into `build/layout/` and the model into `build/model/` |
 | `make sim` | runs every bench at the typical corner and prints its rows |
-| `make test` | runs the tests of the intermodulation extractor, the model's fit and two-tone run, the loopgain break, the kit size check and the datasheet table, ending `N passed, N failed` |
+| `make test` | runs the tests of the intermodulation extractor, the model's fit and two-tone run, the loopgain break, the kit size check, the headroom bench's shadow devices, the datasheet table and the stress command, ending `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
 | `make records` | one-off runs written to `doc/records/` (M5 on and off at every corner, source impedance, settling) |
 | `make crossings` | the short benches at the crossings of the supply, temperature and process ranges, written to `doc/records/crossings.rst` |

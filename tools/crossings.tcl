@@ -19,6 +19,26 @@ set crossings {
 }
 set benches {headroom gmdc v2pole startup loopgain modestep cg s11 iip3}
 
+# The record names its run by commit, so it is made from a clean tree
+if {[catch {exec git rev-parse --short HEAD} commit] ||
+        [catch {exec git status --porcelain} changes] || [string trim $changes] ne {}} {
+    puts stderr "crossings: the tree is not clean or its commit is not known; commit first"
+    exit 1
+}
+# drawn blocks, from the layout keys of the project's configuration
+set drawn {}
+set channel [open signoff/lasmira.toml r]
+set section {}
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\[\[(\w+)\]\]} $line -> section]} {
+        set cell {}
+    } elseif {$section eq "cell" && [regexp {^name\s*=\s*"(.*)"} $line -> cell]} {
+    } elseif {$section eq "cell" && [regexp {^layout\s*=} $line]} {
+        lappend drawn $cell
+    }
+}
+close $channel
+
 # A configuration of the crossings alone, on top of the project's
 file mkdir build/crossings
 set config build/crossings/lasmira_crossings.toml
@@ -65,10 +85,11 @@ set path doc/records/crossings.rst
 set channel [open $path w]
 set title "Benches at the crossings"
 puts $channel "$title\n[string repeat = [string length $title]]\n"
-puts $channel "Written by tools/crossings.tcl (make crossings) from one signoff sim run, with lasmira_gm"
-puts $channel "and lasmira_quad extracted from their layouts and the other blocks schematic, no"
-puts $channel "mismatch. Benches: [join $benches {, }]. Every row of these benches is judged at each"
-puts $channel "crossing below, including rows that the specification states at other corners only.\n"
+puts $channel "Written by tools/crossings.tcl (make crossings) on commit $commit from one run of"
+puts $channel "``signoff sim build/crossings/lasmira_crossings.toml [join $benches { }] --samples 0``,"
+puts $channel "with [join $drawn {, }] extracted from their layouts and the other blocks schematic, no"
+puts $channel "mismatch. Every row of these benches is judged at each crossing below, including rows"
+puts $channel "that the specification states at other corners only.\n"
 puts $channel ".. list-table::\n   :header-rows: 1\n"
 puts $channel "   * - crossing\n     - process\n     - vdd (V)\n     - temperature (C)\n     - res and cap"
 foreach {name process vdd temp passives} $crossings {

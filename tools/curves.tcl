@@ -67,17 +67,24 @@ proc fail {curve reason} {
 }
 
 # ---- commit, date, source ----------------------------------------------------------------------
+# The commit of a clean tree: a curve or record names its run by commit and command, so a
+# tree with changes outside build/ is refused
 proc commit_of {folder} {
     if {[catch {exec git -C $folder rev-parse --short HEAD} commit]} {
-        return "commit not known"
+        error "the commit of $folder is not known: $commit"
     }
     if {[catch {exec git -C $folder status --porcelain} changes]} {
-        return "$commit, tree state not known"
+        error "the tree state of $folder is not known: $changes"
     }
     if {[string trim $changes] ne {}} {
-        append commit +changes
+        error "$folder has changes that are not committed; curves are made from a clean tree"
     }
     return $commit
+}
+
+if {[catch {commit_of .} tree_commit]} {
+    puts stderr "curves: $tree_commit"
+    exit 1
 }
 
 # Whole text of a file
@@ -198,7 +205,7 @@ proc run {name bench corners at} {
     puts "curves: $command"
     set start [clock seconds]
     set date [clock format $start -format {%Y-%m-%d %H:%M UTC} -gmt 1]
-    set commit [commit_of .]
+    set commit $::tree_commit
     set status 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         set code [dict get $options -errorcode]
@@ -680,7 +687,7 @@ proc spread {} {
     set iip3_bar [limit iip3_hl min]
     set gain_bar [limit cg_2g4_hl min]
     set tics "('tt' 1, 'ss_cold' 2, 'ss_hot' 3, 'ff_cold' 4, 'ff_hot' 5"
-    set footer [list "[dict get $run what], rows iip3_hl, iip3_mismatch, cg_*; [file normalize $::values_path]" \
+    set footer [list "[dict get $run what], rows iip3_hl, iip3_mismatch, cg_*; its spec/values.csv" \
         "[dict get $run commit], [dict get $run date]; [dict get $run source short]"]
     plot $curve "IIP3 and conversion gain over the corners and mismatch seeds" $footer "
 unset title
@@ -705,8 +712,7 @@ plot [quoted [lindex $files 0]] using 1:2 with points pt 7 lc rgb '#1f5fa8' titl
      $gain_bar with lines lw 1.5 lc rgb 'black' dt 3 title 'limit $gain_bar dB'
 unset multiplot"
     record $curve "Spread of IIP3 (five corners and the mismatch seeds at tt) and of conversion\
-        gain (five corners, both modes) from a CI run's ``spec/values.csv``\
-        ([file normalize $::values_path])." \
+        gain (five corners, both modes) from a CI run's ``spec/values.csv``." \
         [list [dict create command "[dict get $run what]" commit [dict get $run commit] date [dict get $run date]]] \
         [dict get $run source long] [simple_table {row where value unit} $table]
 }
@@ -735,7 +741,7 @@ proc iip2_seeds {} {
     set data [write_data $curve "seed iip2_dbm" $points]
     set bar [limit iip2_model min]
     # the row's figure comes from the behavioural model, per seed
-    set footer [list "[dict get $run what], row iip2_model (bench model_iip2, behavioural model); [file normalize $::values_path]" \
+    set footer [list "[dict get $run what], row iip2_model (bench model_iip2, behavioural model); its spec/values.csv" \
         "[dict get $run commit], [dict get $run date]; the Verilog-A behavioural model, not the transistors"]
     plot $curve "IIP2 without trim over the mismatch seeds, 1.62 V, from the model" $footer "
 set xlabel 'mismatch seed'
@@ -771,7 +777,7 @@ foreach curve $only {
 # The record covers the curves of this run
 set channel [open $record_path w]
 set now [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
-puts $channel "Written by tools/curves.tcl (``make curves``) on $now, commit [commit_of .]; edits are overwritten.\n"
+puts $channel "Written by tools/curves.tcl (``make curves``) on $now, commit $tree_commit; edits are overwritten.\n"
 set title "Datasheet curves"
 puts $channel "$title\n[string repeat = [string length $title]]\n"
 puts $channel "Each figure in ``doc/img/`` names its run, commit and source in its footer. The runs use"

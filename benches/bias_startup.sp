@@ -22,22 +22,31 @@ cbp vbp 0 1p
 clo vlo 0 5p
 
 * forced start: the op is taken at the loop's working point
-.nodeset v(gate_n)=0.8 v(xdut.gate_p)=0.6 v(xdut.cascode_n)=1.0 v(xdut.cascode_p)=0.3 v(xdut.start)=0
-.nodeset v(xdut.degen)=0.08 v(vg1)=1.0 v(vg3)=1.1 v(vbp)=0.5
+.nodeset v(gate_n)=0.8 v(xdut.start)=0
 
 .control
 * labelled nets only: the drawn bias is extracted flat and its devices lose their names.
 * The reference current is v(degen) over R_T, so v(degen) stands for it
 save v(vg1) v(vg3) v(vg5) v(vbp) v(vlo) v(gate_n) v(xdut.degen) v(xdut.start)
-op
-let degen = v(xdut.degen)
+* the extracted bias's op fails at some corners by the luck of round-off (gmin and
+* source stepping fail, and the transient op ends dead), so an op that ends dead is
+* taken again at two other gmin
+set forced_mv = 0
+foreach conductance 1e-12 1e-13 1e-11
+  if $forced_mv lt 10
+    option gmin = $conductance
+    op
+    let degen_now = v(xdut.degen)*1e3
+    set forced_mv = "$&degen_now"
+  end
+end
+option gmin = 1e-12
 * an op that fell into the dead state would make a dead run look started, so the
 * forced point must hold 10 mV or more on R_T
 setplot const
-let degen_forced = op1.degen
-let forced_ok = op1.degen gt 10e-3
-setplot op1
-let degen_op_mv = degen*1e3
+let degen_forced = $forced_mv*1e-3
+let forced_ok = degen_forced gt 10e-3
+let degen_op_mv = $forced_mv
 echo "degen_op_mv = $&degen_op_mv"
 
 tran $&tmax $&tstop 0 $&tmax

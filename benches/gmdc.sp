@@ -35,6 +35,17 @@ vlon lon 0 0
 
 .control
 op
+* an op that ends with the core dead is taken again at two other gmin, as in the startup
+* bench; a dead core fails the row below
+foreach conductance 1e-13 1e-11
+  if v(xbias.degen) lt 10e-3
+    option gmin = $conductance
+    op
+  end
+end
+option gmin = 1e-12
+let running = v(xbias.degen) gt 10e-3
+set running = "$&running"
 let i1p = i(vchp)
 let i1n = i(vchn)
 let i1q_ma = 1000*i1p
@@ -69,6 +80,7 @@ let o1 = (i3[3] - i3[1])/2
 let o2 = (i3[4] - i3[0])/2
 let c3 = (o2 - 2*o1)/(6*ha^3)
 let cubic_null_db = db(abs(c3/$c3on))
+let cubic_null_db = cubic_null_db*$running - 100*(1 - $running)
 echo "cubic_null_db = $&cubic_null_db"
 .endc
 .end

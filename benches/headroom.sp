@@ -103,6 +103,18 @@ foreach peak 0 1
     alter vpeakn dc = -0.669
   end
   op
+  * an op that ends with the core dead is taken again at two other gmin, as in the
+  * startup bench
+  foreach conductance 1e-13 1e-11
+    if v(xdut.xbias.degen) lt 10e-3
+      option gmin = $conductance
+      op
+    end
+  end
+  option gmin = 1e-12
+  if $peak eq 0
+    set cross_plot = "$curplot"
+  end
   let cross = 1 - $peak
   let m = vector(16)
   let m[0] = margin(@m.xs1ap.xm.msky130_fd_pr__nfet_01v8[vds], @m.xs1ap.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
@@ -125,6 +137,9 @@ foreach peak 0 1
   let m_mv = 1000*m
   print m_mv
   let low = vecmin(m)
+  * a dead core would pass, every device off with Vds to spare
+  let running = v(xdut.xbias.degen) gt 10e-3
+  let low = low*running - (1 - running)
   let worst = $worst
   let worst = low*(low lt worst) + worst*(low ge worst)
   set worst = "$&worst"
@@ -152,7 +167,7 @@ echo "IF peak a side: $&if_peak V"
 set if_peak = "$&if_peak"
 
 * M10 at the crossing's operating point, less that swing
-setplot op1
+setplot $cross_plot
 let m10 = vector(4)
 let m10[0] = margin(@m.xs10ap.xm.msky130_fd_pr__pfet_01v8[vds], @m.xs10ap.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
 let m10[1] = margin(@m.xs10an.xm.msky130_fd_pr__pfet_01v8[vds], @m.xs10an.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)

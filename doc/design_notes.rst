@@ -341,7 +341,8 @@ With en low the bias parks every line (gate_p, cascode_p, vbp and vlo at vdd; ga
 cascode_n, start, vg1 and vg3 at vss), xms1 is off by its gate on pd, and the mode block forces
 LP with its pull-down gated by en. Until the core runs after a supply ramp or a wake, vlo is
 held at vdd by xms4, whose gate is start inverted (xmsip, xmsin); the release of start by xms2
-lets vlo go to its replica. All six blocks are drawn (floorplan and wire loads in
+lets vlo go to its replica; an 80 kohm resistor from vdd (xrhold) keeps vlo up in the first
+part of a ramp, before either device conducts. All six blocks are drawn (floorplan and wire loads in
 ``doc/records/floorplan.rst``); lasmira_lpk stays a lumped model outside the core.
 
 .. list-table::
@@ -371,6 +372,29 @@ lets vlo go to its replica. All six blocks are drawn (floorplan and wire loads i
      - vlo held at vdd until the core runs: xms4 from vdd, gated by start inverted. A
        follower from start (an nfet) was tried first and held vlo only to 0.55 V, since start
        sits near 1.2 V while the core starts: 24 mV over (schematic)
+   * - The first CI run on the six extracted cells read 245 mV over the supply in the stress
+       ramp run at ss_cold (ifn to gn at 0.78 us, vdd 1.27 V) and 79 mV at ss_hot
+     - Below about 1.3 V of supply at the slow corners neither the start pull-up xms1 nor the
+       vlo hold xms4 conducts, so vlo stayed near 0 V
+     - An 80 kohm res_high_po from vdd to vlo (xrhold), which has no threshold; an ideal
+       60 or 100 kohm there read 0.7 mV over at ss_cold, extracted
+   * - The same run read the bias loop's return ratio as 2000 at ss_cold
+     - Its op ended dead (degen -0.003 mV), as in startup, with nodesets on degen and the
+       cascode lines
+     - loopgain, headroom and gmdc take the op again at two other gmin when it ends dead, and
+       headroom and gmdc fail a dead core instead of reading its idle devices' margins
+   * - Not a row: headroom with the six mismatch seeds at ff_hot (the row runs them at
+       typical) read 23 mV on seed 1, the four switches at the LO crossing alike
+     - A common-mode shift of the IF: its level is set by M10's current against the gm's,
+       so a mismatch of the two moves it; the six seeds spread 23 to 125 mV (sigma 39 mV),
+       and the bench with and without xrhold read the same
+     - Open; run with ``signoff sim signoff/lasmira.toml headroom --corner ff_hot`` on the
+       extracted cells
+   * - With xrhold drawn, the bias cell's own start-up row read 4 us (the run's length) at
+       ss_cold
+     - Its forced op ended dead (degen -0.24 mV) with nodesets on every line
+     - bias_startup keeps nodesets on gate_n and start only and takes the op again at two
+       other gmin, as startup does: 0.94 us at ss_cold, extracted
    * - The noise bench failed on the extracted load
      - It read RL's and M10's noise by device name, which extraction renames
      - A copy of the load at the mixer's operating point, held by 1 H at the IF's DC, gives

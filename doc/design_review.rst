@@ -229,7 +229,8 @@ Findings of the review of power-down, device stress and the whole core drawn
      - vlo parked at vdd by a PMOS switch on en (xpdlo), as vbp is; the replica's foot opened
        by xpdq so it draws nothing from vlo. The stress bench's ramp run then found the same
        stress while the core starts (583 mV over the supply at tt, extracted), so vlo is also
-       held at vdd by xms4, gated by start inverted, until the core runs
+       held at vdd by xms4, gated by start inverted, until the core runs, and pulled up by
+       80 kohm from vdd (xrhold) for the part of the ramp where no device conducts at ss_cold
      - ``stress`` bench (HL, LP, en low and a supply ramp, LO running), row ``stress_excess``
        at every corner on the six extracted cells
    * - R24

@@ -466,10 +466,12 @@ set right [expr {2.0 + max([dict get $plan_p1 x1], [dict get $plan_p2 x1], [dict
 set cell_right [expr {$right + 0.6}]
 
 # ---- resistors, laid along x ----
-# R_T is the middle of three, the outer two dummies; xry and xr5 on its line
-proc resistor {name l nx x y} {
+# R_T is the middle of three, the outer two dummies; xry and xr5 on its line. The
+# vlo pull-up, 0.35 um wide, has the bottom row to itself.
+proc resistor {name w l nx x y} {
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w 1.41 l $l nx $nx guard 0
+    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    magic::gencell $generator $name w $w l $l nx $nx guard 0
     select cell $name
     rotate 90
     lassign [box values] x1 y1 x2 y2
@@ -486,10 +488,18 @@ proc contact {x y} {
 set res_pitch 1.89             ;# the generator's, nx 3
 set yq 2.6
 set yt [expr {$yq + 0.705 + 2.0 + $res_pitch + 0.705}]
-lassign [resistor xrq 85 1 $left $yq] xq1 xq2 xq_end
-lassign [resistor xrt 17.8 3 $left $yt] xt1 xt2 xt_end
-lassign [resistor xry 25.8 1 [expr {$xt_end + 2.0}] $yt] xy1 xy2 xy_end
-lassign [resistor xr5 24.4 1 [expr {$xy_end + 2.0}] $yt] x51 x52 x5_end
+set yh [expr {$yq - 0.705 - 2.0 - 0.175}]
+lassign [resistor xrhold 0.35 80 1 $left $yh] xh1 xh2 xh_end
+# turned end for end, so that vlo is its first terminal in the extraction: the other
+# way round, the start-up bench's forced op failed to converge at ss_cold
+select cell xrhold
+rotate 180
+select clear
+lassign [resistor xrq 1.41 85 1 $left $yq] xq1 xq2 xq_end
+lassign [resistor xrt 1.41 17.8 3 $left $yt] xt1 xt2 xt_end
+lassign [resistor xry 1.41 25.8 1 [expr {$xt_end + 2.0}] $yt] xy1 xy2 xy_end
+lassign [resistor xr5 1.41 24.4 1 [expr {$xy_end + 2.0}] $yt] x51 x52 x5_end
+set ring_bottom [expr {$yh - 0.175 - 1.295 - 0.6}]
 set tap_r [expr {$yt + $res_pitch + 0.705 + 1.6}]
 
 # vss ends: the dummies' left ends to the ring; R_T's right end and both dummies' joined
@@ -501,7 +511,7 @@ rect m1 [expr {$xt2 - 1.0}] [expr {$yt - $res_pitch - 0.6}] [expr {$xt2 + 1.0}] 
 rect m1 [expr {$xt2 - 0.5}] $yt [expr {$xt2 + 0.5}] [expr {$tap_r + 0.3}]
 rect m1 [expr {$xt1 - 1.0}] [expr {$yt - 0.6}] [expr {$xt1 + 1.5}] [expr {$yt + 0.6}]
 rect m1 [expr {$xy2 - 0.5}] $yt [expr {$xy2 + 0.5}] [expr {$tap_r + 0.3}]
-foreach x [list $xq1 $xq2 $xy1 $x51 $x52] y [list $yq $yq $yt $yt $yt] { contact $x $y }
+foreach x [list $xq1 $xq2 $xy1 $x51 $x52 $xh1 $xh2] y [list $yq $yq $yt $yt $yt $yh $yh] { contact $x $y }
 
 # ---- rows, bottom up ----
 # each row: tap strip, band zone, channels, gate lines; returns the next tap's bottom
@@ -521,9 +531,19 @@ tap p 0.6 $tap_n2 $right [expr {$tap_n2 + 0.6}]
 lassign [stack_row n2 $plan_n2 $levels_n2 $tap_n2 1] row_n2 tap_n1
 tap p 0.6 $tap_n1 $right [expr {$tap_n1 + 0.6}]
 lassign [stack_row n1 $plan_n1 $levels_n1 $tap_n1 0] row_n1 ring_p_top
-ring p 0 0 $cell_right [expr {$ring_p_top + 0.6}]
+ring p 0 $ring_bottom $cell_right [expr {$ring_p_top + 0.6}]
 
 set ring_n_bottom [expr {$ring_p_top + 0.6 + 1.6}]
+
+# vdd to the pull-up's left end: metal2 up the left edge, over the p-tap ring, to the
+# n-tap ring
+rect m1 0.8 [expr {$yh - 0.3}] $xh1 [expr {$yh + 0.3}]
+via1 1.0 [expr {$yh - 0.16}] [expr {$yh + 0.16}]
+via1 1.0 [expr {$ring_n_bottom + 0.14}] [expr {$ring_n_bottom + 0.46}]
+rect m2 0.8 [expr {$yh - 0.2}] 1.2 [expr {$ring_n_bottom + 0.5}]
+# vlo end out past vg5's metal3
+set xh_drop [expr {$xh2 + 2.4}]
+rect m1 $xh2 [expr {$yh - 0.3}] [expr {$xh_drop + 0.13}] [expr {$yh + 0.3}]
 lassign [stack_row p2 $plan_p2 $levels_p2 $ring_n_bottom 0] row_p2 tap_p1
 tap n 0.6 $tap_p1 $right [expr {$tap_p1 + 0.6}]
 lassign [stack_row p1 $plan_p1 $levels_p1 $tap_p1 1] row_p1 ring_n_top
@@ -628,6 +648,7 @@ foreach {net layer box x} [list \
     en m1 $en_p2 14.0  en m1 $en_lo_p2 28.6  en m1 $en_n4 14.0 \
     pd m1 $pd_p2 18.5  pd m1 $pd_n4 18.5 \
     vdd m2 [dict get $bands_n4 vdd] 29.04  vdd m1 [list 0 $cell_right [expr {$ring_n_bottom + 0.3}] [expr {$ring_n_bottom + 0.3}]] 29.04 \
+    vlo m1 [list $xh_drop $xh_drop $yh $yh] $xh_drop \
     foot_quad m2 [dict get $bands_n4 foot_quad] 23.6  foot_quad m1 [list $xq2 $xq2 $yq $yq] $xq2 \
     source_quad m2 [dict get $bands_n4 source_quad] 45.2  source_quad m1 [list $xq1 $xq1 $yq $yq] $xq1 \
     source3 m2 [dict get $bands_n4 source3] 32.34  source3 m1 [list $xy1 $xy1 $yt $yt] $xy1 \

@@ -119,7 +119,7 @@ device generators and the matching it needs:
 | lasmira_quad | one row a switch pair with shared source strips; IF nets cross-coupled between the rows | 16.4 by 18.6 |
 | lasmira_lo_ac | couplers and gate resistors mirrored gp against gn, equal wire from lop and lon | 58.4 by 49.4 |
 | lasmira_load | RL p and n interdigitated with end dummies; M10a and M10b common-centroid with dummies; CL mirrored | 75.3 by 49.9 |
-| lasmira_bias | the K array and its unit in one common-centroid row (K K unit K K) with dummies; the PMOS mirror, its cascodes and every line's mirror device in one row at L 0.5; R_T between dummy resistors | 101.6 by 84.0 |
+| lasmira_bias | the K array and its unit in one common-centroid row (K K unit K K) with dummies; the PMOS mirror, its cascodes and every line's mirror device in one row at L 0.5; R_T between dummy resistors | 101.6 by 86.3 |
 | lasmira_mode | the pass switches in n-wells of their own, tied to the lines they pass | 47.7 by 44.8 |
 
 Each has guard rings and ties, every port and every inner net that a bench reads labelled on

@@ -43,7 +43,7 @@ foreach conductance 1e-13 1e-11
     op
   end
 end
-option gmin = 1e-12
+* the sweeps below take their own op, so they keep this gmin, and each must end running
 let running = v(xbias.degen) gt 10e-3
 set running = "$&running"
 let i1p = i(vchp)
@@ -57,6 +57,8 @@ alter ichn dc = i1n
 
 * EMF at -2a, -a, 0, a, 2a; M5 on, then off
 dc vep $&hlow $&hhigh $&ha
+let running = $running*(vecmin(v(xbias.degen)) gt 10e-3)
+set running = "$&running"
 let i3 = i(l.xlpkp.lpk)
 let i3q_ma = -1000*i3[2]
 echo "i3q_ma = $&i3q_ma"
@@ -73,6 +75,8 @@ echo "iip3_dc_dbm = $&iip3_dc_dbm"
 
 alter egate5 gain = 0
 dc vep $&hlow $&hhigh $&ha
+let running = $running*(vecmin(v(xbias.degen)) gt 10e-3)
+set running = "$&running"
 let i3 = i(l.xlpkp.lpk)
 let i3off_ma = -1000*i3[2]
 echo "i3 with M5 off: $&i3off_ma mA"

@@ -111,7 +111,6 @@ foreach peak 0 1
       op
     end
   end
-  option gmin = 1e-12
   if $peak eq 0
     set cross_plot = "$curplot"
   end
@@ -165,6 +164,11 @@ let emf_peak = 2*sqrt(8*1e-3*1e-2*100)/2
 let if_peak = 2/pi*$quad_per_emf*emf_peak*load_ohm
 echo "IF peak a side: $&if_peak V"
 set if_peak = "$&if_peak"
+* each ac takes its own op, at the gmin kept from the loop; one taken again here says
+* whether they ran dead
+op
+let after = v(xdut.xbias.degen) gt 10e-3
+set after = "$&after"
 
 * M10 at the crossing's operating point, less that swing
 setplot $cross_plot
@@ -210,6 +214,7 @@ let bias_headroom_mv = 1000*vecmin(bias)
 echo "bias_headroom_mv = $&bias_headroom_mv"
 let worst = $worst
 let worst = m10_low*(m10_low lt worst) + worst*(m10_low ge worst)
+let worst = worst*$after - (1 - $after)
 let headroom_mv = 1000*worst
 echo "headroom_mv = $&headroom_mv"
 .endc

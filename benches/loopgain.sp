@@ -32,7 +32,8 @@ foreach conductance 1e-12 1e-13 1e-11
     end
   end
 end
-option gmin = 1e-12
+* the ac takes its own op, so it keeps the gmin at which this one ran; an op taken again
+* after it says whether it ran dead
 set op_plot = "$curplot"
 * the broken loop must sit at the cell's own working point
 let error = 1000*abs(v(gate_n) - v(ref_gate_n))
@@ -55,10 +56,15 @@ let t_dc = real(ratio[0])
 let at_peak = vecmax(frequency*(magnitude eq t_peak))
 echo "t_dc = $&t_dc"
 echo "f_peak_hz = $&at_peak"
+set ac_plot = "$curplot"
+op
+let both = (v(xbias.degen) gt 10e-3)*(v(xref.degen) gt 10e-3)
+set after = "$&both"
+setplot $ac_plot
 * a working point whose DC return ratio is not positive is not this loop's, and one
 * away from the cell's own is not its working point
 let t_peak = t_peak*(t_dc gt 0) + 1e3*(t_dc le 0)
-let t_peak = t_peak + 1e3*(dc_error_mv gt 5) + 1e3*(1 - running)
+let t_peak = t_peak + 1e3*(dc_error_mv gt 5) + 1e3*(1 - running) + 1e3*(1 - $after)
 echo "t_peak = $&t_peak"
 .endc
 .end

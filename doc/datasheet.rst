@@ -105,7 +105,7 @@ layouts (capacitance only) in every bench that holds them.
 
 Written by tools/datasheet_table.tcl (``make datasheet``) from the spec/values.csv of
 ``signoff run signoff/lasmira.toml``, as ``.ci/run`` ran it on a clean clone of commit
-dcbdad5 on 2026-12-24 (CI wall time 690 s). Each figure is the worst at that corner over the
+82db8c3 on 2026-12-24 (CI wall time 2341 s). Each figure is the worst at that corner over the
 row's points and mismatch seeds. A dash (—) marks a corner where the row does not run.
 
 .. list-table::
@@ -126,71 +126,71 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - cg_0g9_hl
      - at least 5 dB
      - 12.2
      - 13.1
      - 12.4
      - 11.4
-     - 8.59
-     - extracted gm and quad, the rest schematic
+     - 8.60
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - cg_2g4_hl
      - at least 5 dB
      - 12.1
      - 13.0
      - 12.2
      - 11.3
-     - 8.46
-     - extracted gm and quad, the rest schematic
+     - 8.47
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - cg_0g9_lp
      - at least 5 dB
      - 12.6
      - 13.2
      - 12.6
      - 11.9
-     - 9.34
-     - extracted gm and quad, the rest schematic
+     - 9.35
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - cg_2g4_lp
      - at least 5 dB
      - 12.4
      - 12.9
      - 12.2
      - 11.8
-     - 9.06
-     - extracted gm and quad, the rest schematic
+     - 9.07
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - iip3_hl
      - at least 0 dBm
-     - 7.37
+     - 7.38
      - 3.94
-     - 4.28
-     - 7.36
-     - 10.9
-     - extracted gm and quad, the rest schematic
+     - 4.26
+     - 7.35
+     - 11.0
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - iip3_mismatch
      - at least 0 dBm
-     - 6.08 (worst of 6 seeds)
+     - 5.80 (worst of 6 seeds)
      - —
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - iip3_tt_stretch
      - at least 6 dBm (stretch)
-     - 7.37
+     - 7.38
      - —
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - iip2_model
      - at least 40 dBm
-     - 58.8 (worst of 12 seeds)
+     - 68.6 (worst of 12 seeds)
      - —
      - —
      - —
      - —
-     - model, fitted to extracted gm and quad and the rest schematic
+     - model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - s11_hl
      - at most -7 dB
      - -11.9
@@ -198,7 +198,7 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - -14.4
      - -10.4
      - -12.5
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - power_hl
      - at most 19 mW
      - 15.1
@@ -206,7 +206,7 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - power_lp
      - at most 15 mW
      - 11.6
@@ -214,117 +214,181 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - startup
      - at most 2 us
-     - 0.419 (worst of 4 points)
-     - 0.502 (worst of 4 points)
-     - 0.502 (worst of 4 points)
-     - 0.348 (worst of 4 points)
-     - 0.348 (worst of 4 points)
-     - extracted gm and quad, the rest schematic
+     - 0.922 (worst of 4 points)
+     - 1.14 (worst of 4 points)
+     - 1.14 (worst of 4 points)
+     - 0.744 (worst of 4 points)
+     - 0.744 (worst of 4 points)
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - startup_mismatch
      - at most 2 us
-     - 0.458 (worst of 12 seeds)
+     - 0.991 (worst of 12 seeds)
      - —
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - bias_loop_gain
      - at most 0.8 V/V
      - 0.604
-     - 0.572
+     - 0.0220
      - 0.613
      - 0.591
      - 0.635
-     - schematic
+     - extracted bias
    * - model_cg_error
      - at most 1 dB
-     - 0.547
+     - 0.595
      - —
      - —
      - —
      - —
-     - model, fitted to extracted gm and quad and the rest schematic
+     - model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - nf_dsb_estimate
      - at most 14 dB (stretch)
-     - 8.98
+     - 8.92
      - —
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - headroom
      - at least 50 mV
      - 127 (worst of 2 points)
-     - 66.5 (worst of 2 points)
-     - 86.3 (worst of 2 points)
-     - 135 (worst of 2 points)
+     - 68.9 (worst of 2 points)
+     - 87.3 (worst of 2 points)
+     - 133 (worst of 2 points)
      - 128 (worst of 2 points)
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - headroom_mismatch
      - at least 50 mV
-     - 84.8 (worst of 2 points by 6 seeds)
+     - 58.4 (worst of 2 points by 6 seeds)
      - —
      - —
      - —
      - —
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - aux_cubic_null
      - at least 6 dB
      - 18.7
-     - 9.20
-     - 18.5
      - 13.4
-     - 10.5
-     - extracted gm and quad, the rest schematic
+     - 18.4
+     - 13.3
+     - 10.4
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - v2_pole
      - at least 10 GHz
      - 14.0 (worst of 2 points)
      - 12.1 (worst of 2 points)
      - 10.9 (worst of 2 points)
-     - 18.8 (worst of 2 points)
+     - 18.9 (worst of 2 points)
      - 15.0 (worst of 2 points)
-     - extracted gm and quad, the rest schematic
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - cg_2g4_hl_ff_hot_low_supply
      - at least 5 dB
      - —
      - —
      - —
      - —
-     - 7.93
-     - extracted gm and quad, the rest schematic
+     - 7.94
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - iip3_ff_hot_low_supply
      - at least 0 dBm
      - —
      - —
      - —
      - —
-     - 9.97
-     - extracted gm and quad, the rest schematic
+     - 9.98
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - headroom_ff_hot_low_supply
      - at least 50 mV
      - —
      - —
      - —
      - —
-     - 58.5 (worst of 2 points)
-     - extracted gm and quad, the rest schematic
+     - 58.7 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+   * - pd_current
+     - at most 1 uA
+     - 0.00346 (worst of 2 points)
+     - 0.00569 (worst of 2 points)
+     - 0.00289 (worst of 2 points)
+     - 0.00366 (worst of 2 points)
+     - 0.0977 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+   * - wake
+     - at most 2 us
+     - 0.500
+     - 1.13
+     - 0.701
+     - 0.375
+     - 0.318
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+   * - stress_excess
+     - at most 20 mV
+     - 0.670
+     - 0.970
+     - 0.550
+     - 1.13
+     - 2.02
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
    * - mode_settle
      - at most 1 us
-     - 0.108
-     - 0.187
-     - 0.121
-     - 0.0991
-     - 0.0906
-     - extracted gm and quad, the rest schematic
+     - 0.111
+     - 0.194
+     - 0.125
+     - 0.101
+     - 0.0932
+     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
 
 .. end of results
 
-The same CI run signs off the drawn cells on their own, extracted, at tt, ss_hot and ff_cold. The
-v2 pole of lasmira_gm alone is 15.0 GHz or more (ss_hot, limit 10 GHz) and the capacitance at sp
-of lasmira_quad is 71.2 fF or less (ss_hot, limit 104.5 fF).
+.. list-table:: Each drawn cell alone, extracted, from the same CI run: the worst of its corners
+   :header-rows: 1
+
+   * - cell
+     - row
+     - limit
+     - worst
+     - corner
+   * - lasmira_gm
+     - v2 pole
+     - at least 10 GHz
+     - 15.0 GHz
+     - ss_hot
+   * - lasmira_quad
+     - capacitance at sp (the schematic's 54.5 fF plus 50 fF)
+     - at most 104.5 fF
+     - 71.2 fF
+     - ss_hot
+   * - lasmira_lo_ac
+     - gate swing a side into the quad's gates, 0.8 and 2.5 GHz
+     - at least 0.5 V
+     - 0.617 V
+     - ff_cold, 2.5 GHz
+   * - lasmira_load
+     - IF pole with the 1 pF baseband input
+     - at least 100 MHz
+     - 142 MHz
+     - ss_hot
+   * - lasmira_bias
+     - start-up after a 1 us supply ramp
+     - at most 2 us
+     - 0.94 us
+     - ss_cold
+   * - lasmira_mode
+     - mode step on its lines' loads
+     - at most 1 us
+     - 0.23 us
+     - ss_cold
+
+Pin currents, from the same run: at tt, en high draws 5.7 uA through its pull-down, and the
+mode pin 5.7 uA when high (HL) and under 2 pA when low; the power rows count both (bench
+power). In power-down the supply draws 3.5 nA at tt and 98 nA at ff_hot, and each pin under 5 pA
+(bench pdcurrent, LO running, mode pin high and low).
 
 The crossings outside the locked corners were run once with ``make crossings``. One misses the
 headroom row: slow transistors at 85 C and 1.62 V with low poly resistance, where M3 keeps -16 mV
@@ -352,22 +416,22 @@ Curves
 
 .. figure:: img/cg_vs_rf.png
 
-   Conversion gain against RF frequency (extracted gm and quad, the rest schematic; run named in
-   the figure).
+   Conversion gain against RF frequency (extracted core, lasmira_lpk lumped; run named in the
+   figure).
 
 .. figure:: img/iip3_vs_lo.png
 
-   IIP3 against LO frequency (extracted gm and quad, the rest schematic; run named in the figure).
+   IIP3 against LO frequency (extracted core, lasmira_lpk lumped; run named in the figure).
 
 .. figure:: img/s11_vs_f.png
 
-   S11 against frequency, LO held (extracted gm and quad, the rest schematic; run named in the
+   S11 against frequency, LO held (extracted core, lasmira_lpk lumped; run named in the
    figure).
 
 .. figure:: img/spread.png
 
-   Spread over corners and mismatch seeds (extracted gm and quad, the rest schematic; run named in
-   the figure).
+   Spread over corners and mismatch seeds (extracted core, lasmira_lpk lumped; run named in the
+   figure).
 
 .. figure:: img/iip2_seeds.png
 
@@ -376,7 +440,7 @@ Curves
 .. figure:: img/noise_estimate.png
 
    DSB noise figure against baseband frequency, an estimate from .noise with the switches held and
-   not a periodic noise analysis (extracted gm and quad, the rest schematic; run named in the
+   not a periodic noise analysis (extracted core, lasmira_lpk lumped; run named in the
    figure).
 
 The layouts, drawn by tools/layout_png.py from the built GDS:
@@ -385,9 +449,17 @@ The layouts, drawn by tools/layout_png.py from the built GDS:
    :header-rows: 1
 
    * - lasmira_gm (39.0 by 34.2 um)
-     - lasmira_quad (306 um\ :sup:`2`)
+     - lasmira_quad (16.4 by 18.6 um)
+     - lasmira_lo_ac (58.4 by 49.4 um)
    * - .. image:: img/lasmira_gm.png
      - .. image:: img/lasmira_quad.png
+     - .. image:: img/lasmira_lo_ac.png
+   * - lasmira_load (75.3 by 49.9 um)
+     - lasmira_bias (101.6 by 86.3 um)
+     - lasmira_mode (47.7 by 44.8 um)
+   * - .. image:: img/lasmira_load.png
+     - .. image:: img/lasmira_bias.png
+     - .. image:: img/lasmira_mode.png
 
 Not measured
 ------------

@@ -383,13 +383,22 @@ part of a ramp, before either device conducts. All six blocks are drawn (floorpl
        cascode lines
      - loopgain, headroom and gmdc take the op again at two other gmin when it ends dead, and
        headroom and gmdc fail a dead core instead of reading its idle devices' margins
+   * - The CI run of 82db8c3 read the bias loop's return ratio as 0.022 at ss_cold, a pass,
+       against 0.57 to 0.63 at the other corners
+     - ngspice's ac takes its own op; loopgain set gmin back to 1e-12 after the op that ran
+       at 1e-13, so the ac's op ended dead and the dead loop read no gain. headroom and gmdc
+       had the same flaw in their ac and dc sweeps
+     - The three benches keep the gmin at which the op ran, loopgain and headroom take the op
+       again after the ac, and gmdc checks degen at every point of its sweeps; a dead core
+       fails each. loopgain at ss_cold then reads 0.572, extracted bias
    * - Not a row: headroom with the six mismatch seeds at ff_hot (the row runs them at
        typical) read 23 mV on seed 1, the four switches at the LO crossing alike
      - A common-mode shift of the IF: its level is set by M10's current against the gm's,
        so a mismatch of the two moves it; the six seeds spread 23 to 125 mV (sigma 39 mV),
        and the bench with and without xrhold read the same
-     - Open; run with ``signoff sim signoff/lasmira.toml headroom --corner ff_hot`` on the
-       extracted cells
+     - Open, in the pending list; at ss_cold the same seeds read -2.2 mV (seed 4, HL) and 13.6
+       mV (LP), three of twelve under 50 mV. Run with ``signoff sim signoff/lasmira.toml
+       headroom --corner ff_hot`` (and ss_cold) on the extracted cells
    * - With xrhold drawn, the bias cell's own start-up row read 4 us (the run's length) at
        ss_cold
      - Its forced op ended dead (degen -0.24 mV) with nodesets on every line
@@ -418,23 +427,26 @@ part of a ramp, before either device conducts. All six blocks are drawn (floorpl
 Run times
 ---------
 
-One extracted iip3 run (two transients and two runs of the extractor) took 87 s at tt and 95 s at
-ss_cold on one core (``signoff sim signoff/lasmira.toml iip3 --corner tt -j 1``, then ss_cold),
-against the 8 minutes that the CI budget allows. A modestep run takes 2.2 minutes. A model_iip2
-run (fit and two-tone run of one seed) takes about 45 s on one core, and the twelve seeds run
-again under each of the two RL faults. The whole ``signoff run signoff/lasmira.toml`` took 421 s
-for its rows and 202 s for its three faults on 8 cores, and the two drawn cells' own
-configurations about 10 s each. ``.ci/run`` on a clean clone of commit dcbdad5 with an empty HOME
-took 690 s, against the 30 minutes that CI aims at; a 2-core machine should take about four
-times as long.
+With all six blocks extracted (384 devices, 188 of them the bias's fingers, against 105 in the
+schematic), one iip3 run (two transients and two runs of the extractor) took 280 to 370 s on
+one core in the CI run of 82db8c3, under the 8 minutes that the CI budget allows for it; a
+stress run took 330 to 370 s, a wake or modestep run about 4 minutes. The rows of
+``signoff run signoff/lasmira.toml`` took 1588 s of about 12,000 s of runs on 8 cores, so they
+are bound by the cores and not by one long run; the four faults took 642 s and the six drawn
+cells' own configurations under 15 s each. ``.ci/run`` on a clean clone of 82db8c3 with an empty
+HOME took 2341 s, against the 30 minutes that the specification's CI aims at and the 15 minutes
+of the project's goal; both stand in the pending list (``ci_wall_time``). The first clean-clone
+run with the six blocks extracted (29cd083) took 2062 s. iip3's twelve runs are a third of the
+rows' time.
 
 Noise estimate
 --------------
 
 The ``noise`` bench runs .noise with the switches held (one of each pair on), so the figure is an
 estimate and not a periodic noise analysis. RF-side noise is referred through the held gain at
-2.4 GHz, which scales signal and noise alike. The load's own noise (RL and M10, read from
-ngspice's per-device summary) is taken at 10 MHz and at 1 MHz, where flicker noise shows, and
+2.4 GHz, which scales signal and noise alike. The load's own noise (RL and M10) is read from a copy of
+the load at the mixer's operating point, since extraction renames the devices that a
+per-device summary would name; it is taken at 10 MHz and at 1 MHz, where flicker noise shows, and
 referred through 8/pi^2 of the held power gain, since the signal reaching the IF is commutated and
 the load's noise is not. It reads 9.0 dB at 10 MHz and 9.9 dB at 1 MHz at tt. The held gain
 here (quad current at 2.4 GHz times the load's transimpedance at 10 MHz) is about 2 dB under what

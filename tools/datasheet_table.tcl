@@ -109,7 +109,9 @@ foreach {kind keys} [read_tables signoff/lasmira.toml] {
         }
         bench {
             if {[dict exists $keys deck]} {
-                dict set decks $name [unquote [dict get $keys deck]]
+                dict set decks $name [list deck [unquote [dict get $keys deck]]]
+            } elseif {[dict exists $keys cell]} {
+                dict set decks $name [list cells [regexp -all -inline {[\w.]+} [dict get $keys cell]]]
             }
         }
     }

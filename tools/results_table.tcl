@@ -17,7 +17,7 @@ set spec [spec_rows {signoff/lasmira.limits.toml signoff/lasmira.toml}]
 set rows [dict keys $spec]
 array set row_info $spec
 
-# Drawn cells of the configuration, and each bench's deck
+# Drawn cells of the configuration, and each bench's deck or cell list
 set drawn {}
 set decks [dict create]
 set channel [open signoff/lasmira.toml r]
@@ -30,7 +30,9 @@ foreach line [split [read $channel] \n] {
     } elseif {$section eq "cell" && [regexp {^layout\s*=} $line]} {
         lappend drawn $name
     } elseif {$section eq "bench" && [regexp {^deck\s*=\s*"(.*)"} $line -> deck]} {
-        dict set decks $name $deck
+        dict set decks $name [list deck $deck]
+    } elseif {$section eq "bench" && [regexp {^cell\s*=\s*\[(.*)\]} $line -> cells]} {
+        dict set decks $name [list cells [regexp -all -inline {[\w.]+} $cells]]
     }
 }
 close $channel

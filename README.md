@@ -65,48 +65,62 @@ All six blocks of the core are drawn; the top level's wiring is not.
 The [datasheet](doc/datasheet.rst) gives every row at each corner, with curves and the layouts.
 
 The table below is written by `tools/results_table.tcl` from the `spec/values.csv` of the
-`signoff run signoff/lasmira.toml` that `.ci/run` made on a clean clone of commit dcbdad5 (2026-12-24, 690 s on 8 cores). The transconductor
-and the quad are simulated as extracted from their layouts (capacitance only) wherever a bench
-holds them, and the other blocks as schematics; the last column says which. The model's rows
-come from the Verilog-A model, fitted in each run to those cells. The value is the worst
-over the five corners, both modes and the mismatch seeds that the row asks for. Rows that are not
+`signoff run signoff/lasmira.toml` that `.ci/run` made on a clean clone of commit 82db8c3
+(2026-12-24; the whole CI took 2341 s on 8 cores). All six blocks of the core are simulated as
+extracted from their layouts (capacitance only) wherever a bench holds them; the peaking
+inductor lasmira_lpk is a lumped schematic, and the last column says which. The model's rows
+come from the Verilog-A model, fitted in each run to those cells. The value is the worst over
+the five corners, both modes and the mismatch seeds that the row asks for. Rows that are not
 measured stand in `signoff/pending` with the reason.
 
 <!-- results: written by tools/results_table.tcl -->
 | row | limit | value | unit | where | from |
 |---|---|---|---|---|---|
-| function_tt | at least 5 | 12.09 | dB | tt | extracted gm and quad, the rest schematic |
-| cg_0g9_hl | at least 5 | 8.587 | dB | ff_hot frf=900000000.0 hl=1 | extracted gm and quad, the rest schematic |
-| cg_2g4_hl | at least 5 | 8.459 | dB | ff_hot frf=2400000000.0 hl=1 | extracted gm and quad, the rest schematic |
-| cg_0g9_lp | at least 5 | 9.339 | dB | ff_hot frf=900000000.0 hl=0 | extracted gm and quad, the rest schematic |
-| cg_2g4_lp | at least 5 | 9.059 | dB | ff_hot frf=2400000000.0 hl=0 | extracted gm and quad, the rest schematic |
-| iip3_hl | at least 0 | 3.936 | dBm | ss_cold | extracted gm and quad, the rest schematic |
-| iip3_mismatch | at least 0 | 6.084 | dBm | tt sample 3 | extracted gm and quad, the rest schematic |
-| iip3_tt_stretch | at least 6 (stretch) | 7.366 | dBm | tt | extracted gm and quad, the rest schematic |
-| iip2_model | at least 40 | 58.77 | dBm | tt vdd=1.62 sample 6 | model, fitted to extracted gm and quad and the rest schematic |
-| s11_hl | at most -7 | -10.41 | dB | ff_cold | extracted gm and quad, the rest schematic |
-| power_hl | at most 19 | 15.08 | mW | tt hl=1 | extracted gm and quad, the rest schematic |
-| power_lp | at most 15 | 11.59 | mW | tt hl=0 | extracted gm and quad, the rest schematic |
-| startup | at most 2 | 0.5019 | us | ss_cold temp=-40 vdd=1.62 | extracted gm and quad, the rest schematic |
-| startup_mismatch | at most 2 | 0.4584 | us | tt temp=-40 vdd=1.62 sample 7 | extracted gm and quad, the rest schematic |
-| bias_loop_gain | at most 0.8 | 0.6347 | V/V | ff_hot | schematic |
-| model_cg_error | at most 1 | 0.5472 | dB | tt | model, fitted to extracted gm and quad and the rest schematic |
-| nf_dsb_estimate | at most 14 (stretch) | 8.982 | dB | tt | extracted gm and quad, the rest schematic |
-| headroom | at least 50 | 66.55 | mV | ss_cold hl=1 | extracted gm and quad, the rest schematic |
-| headroom_mismatch | at least 50 | 84.76 | mV | tt hl=1 sample 2 | extracted gm and quad, the rest schematic |
-| aux_cubic_null | at least 6 | 9.201 | dB | ss_cold hl=1 | extracted gm and quad, the rest schematic |
-| v2_pole | at least 10 | 10.92 | GHz | ss_hot hl=0 | extracted gm and quad, the rest schematic |
-| cg_2g4_hl_ff_hot_low_supply | at least 5 | 7.932 | dB | ff_hot frf=2400000000.0 hl=1 vdd=1.62 | extracted gm and quad, the rest schematic |
-| iip3_ff_hot_low_supply | at least 0 | 9.966 | dBm | ff_hot vdd=1.62 | extracted gm and quad, the rest schematic |
-| headroom_ff_hot_low_supply | at least 50 | 58.5 | mV | ff_hot hl=0 vdd=1.62 | extracted gm and quad, the rest schematic |
-| mode_settle | at most 1 | 0.1869 | us | ss_cold | extracted gm and quad, the rest schematic |
+| function_tt | at least 5 | 12.09 | dB | tt | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| cg_0g9_hl | at least 5 | 8.596 | dB | ff_hot frf=900000000.0 hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| cg_2g4_hl | at least 5 | 8.467 | dB | ff_hot frf=2400000000.0 hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| cg_0g9_lp | at least 5 | 9.352 | dB | ff_hot frf=900000000.0 hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| cg_2g4_lp | at least 5 | 9.071 | dB | ff_hot frf=2400000000.0 hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| iip3_hl | at least 0 | 3.937 | dBm | ss_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| iip3_mismatch | at least 0 | 5.797 | dBm | tt sample 4 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| iip3_tt_stretch | at least 6 (stretch) | 7.379 | dBm | tt | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| iip2_model | at least 40 | 68.63 | dBm | tt vdd=1.62 sample 8 | model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| s11_hl | at most -7 | -10.4 | dB | ff_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| power_hl | at most 19 | 15.09 | mW | tt hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| power_lp | at most 15 | 11.6 | mW | tt hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| startup | at most 2 | 1.141 | us | ss_cold temp=-40 vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| startup_mismatch | at most 2 | 0.9911 | us | tt temp=-40 vdd=1.62 sample 12 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| bias_loop_gain | at most 0.8 | 0.6348 | V/V | ff_hot | extracted bias |
+| model_cg_error | at most 1 | 0.5952 | dB | tt | model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| nf_dsb_estimate | at most 14 (stretch) | 8.92 | dB | tt | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| headroom | at least 50 | 68.88 | mV | ss_cold hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| headroom_mismatch | at least 50 | 58.36 | mV | tt hl=1 sample 4 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| aux_cubic_null | at least 6 | 10.4 | dB | ff_hot hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| v2_pole | at least 10 | 10.92 | GHz | ss_hot hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| cg_2g4_hl_ff_hot_low_supply | at least 5 | 7.94 | dB | ff_hot frf=2400000000.0 hl=1 vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| iip3_ff_hot_low_supply | at least 0 | 9.98 | dBm | ff_hot vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| headroom_ff_hot_low_supply | at least 50 | 58.71 | mV | ff_hot hl=0 vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| pd_current | at most 1 | 0.09772 | uA | ff_hot hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| wake | at most 2 | 1.126 | us | ss_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| stress_excess | at most 20 | 2.02 | mV | ff_hot | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| mode_settle | at most 1 | 0.1937 | us | ss_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
 <!-- end of results -->
 
-The drawn cells' own configurations, from the same run, extracted: the v2 pole of lasmira_gm alone
-is 15.0 GHz or more (ss_hot, limit 10 GHz) and the capacitance at sp of lasmira_quad is 71.2 fF or
-less (ss_hot, limit 104.5 fF, the schematic's 54.5 fF plus 50 fF). One crossing outside the locked
-corners misses the headroom row (slow, 85 C, 1.62 V with low poly resistance); it stands in
-`signoff/pending`, and the crossings run is in `doc/records/crossings.rst`.
+Each drawn cell's own configuration (`signoff/CELL.toml`) signs it off alone, extracted, with
+DRC, LVS and one row that extraction can move; from the same run, the worst of its corners:
+
+| cell | row | limit | worst | corner |
+|---|---|---|---|---|
+| lasmira_gm | v2 pole | at least 10 GHz | 15.0 GHz | ss_hot |
+| lasmira_quad | capacitance at sp (the schematic's 54.5 fF plus 50 fF) | at most 104.5 fF | 71.2 fF | ss_hot |
+| lasmira_lo_ac | gate swing a side into the quad's gates, 0.8 and 2.5 GHz | at least 0.5 V | 0.617 V | ff_cold, 2.5 GHz |
+| lasmira_load | IF pole with the 1 pF baseband input | at least 100 MHz | 142 MHz | ss_hot |
+| lasmira_bias | start-up after a 1 us supply ramp | at most 2 us | 0.94 us | ss_cold |
+| lasmira_mode | mode step on its lines' loads | at most 1 us | 0.23 us | ss_cold |
+
+One crossing outside the locked corners misses the headroom row (slow, 85 C, 1.62 V with low
+poly resistance); it stands in `signoff/pending`, and the crossings run is in
+`doc/records/crossings.rst`.
 
 ## Layout
 

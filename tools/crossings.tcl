@@ -60,8 +60,9 @@ if {[catch {exec make all 2>@1} output]} {
     exit 1
 }
 # signoff sim exits non-zero when a row is missed, which is what this record is for; a run
-# that gave no value is kept as a failure in the record
-catch {exec signoff sim $config {*}$benches --corner [join $names ,] --samples 0 \
+# that gave no value is kept as a failure in the record. Five cores, so that make curves (three)
+# can run beside it
+catch {exec signoff sim $config {*}$benches --corner [join $names ,] --samples 0 -j 5 \
     --out build/crossings/out 2>@1} output
 set figures {}
 set rows {}
@@ -86,7 +87,7 @@ set channel [open $path w]
 set title "Benches at the crossings"
 puts $channel "$title\n[string repeat = [string length $title]]\n"
 puts $channel "Written by tools/crossings.tcl (make crossings) on commit $commit from one run of"
-puts $channel "``signoff sim build/crossings/lasmira_crossings.toml [join $benches { }] --samples 0``,"
+puts $channel "``signoff sim build/crossings/lasmira_crossings.toml [join $benches { }] --samples 0 -j 5``,"
 puts $channel "with [join $drawn {, }] extracted from their layouts and the other blocks schematic, no"
 puts $channel "mismatch. Every row of these benches is judged at each crossing below, including rows"
 puts $channel "that the specification states at other corners only.\n"

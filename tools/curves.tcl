@@ -154,7 +154,7 @@ minutes = 4
 name = "iip3_lo"
 deck = "benches/iip3.sp"
 post = "tclsh tools/imd.tcl -order 3 -pos $SIGNOFF_DIR/iip3_pos.raw -neg $SIGNOFF_DIR/iip3_neg.raw -vector vout -f1 20e6 -f2 30e6 -pinvector pin_dbm"
-minutes = 4
+minutes = 13
 
 [[bench]]
 name = "s11_sweep"

@@ -390,10 +390,10 @@ mode pin 5.7 uA when high (HL) and under 2 pA when low; the power rows count bot
 power). In power-down the supply draws 3.5 nA at tt and 98 nA at ff_hot, and each pin under 5 pA
 (bench pdcurrent, LO running, mode pin high and low).
 
-The crossings outside the locked corners were run once with ``make crossings``. One misses the
-headroom row: slow transistors at 85 C and 1.62 V with low poly resistance, where M3 keeps -16 mV
-in low-power mode and -6 mV in high-linearity mode (design notes, section Crossings). It stands in
-the pending list of the sign-off.
+The crossings outside the locked corners were run with ``make crossings`` on commit c7b016d,
+all six blocks extracted. One misses the headroom row: slow transistors at 85 C and 1.62 V with
+low poly resistance, where M3 keeps -16 mV in low-power mode and -6 mV in high-linearity mode
+(design notes, section Crossings). It stands in the pending list of the sign-off.
 
 Model
 -----

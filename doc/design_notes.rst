@@ -309,10 +309,12 @@ Crossings
 ``make crossings`` runs the short benches (headroom, gmdc, v2pole, startup, loopgain, modestep,
 cg, s11, iip3) once at nine crossings of the ranges: slow transistors with fast passives, cold
 and hot, both at 1.62 V; fast and hot at 1.62 V; fast transistors with slow passives, cold and
-hot; and typical transistors at both supplies at both temperature ends, with the gm and quad
-extracted (``doc/records/crossings.rst``). Gain (7.9 dB or more), IIP3 (+2.7 dBm or more, at
-ff_cold_slow_passives), S11, start-up, the loop's return ratio, the cubic null (6.0 dB at
-ff_cold_slow_passives) and the v2 pole hold at every one of them.
+hot; and typical transistors at both supplies at both temperature ends. Run again on commit
+c7b016d with all six blocks extracted (record Benches at the crossings): gain (7.9 dB or more),
+IIP3 (+2.7 dBm or more, at ff_cold_slow_passives), S11, start-up (1.07 us or less), the loop's
+return ratio (0.67 or less), the cubic null (6.0 dB at ff_cold_slow_passives), the v2 pole and
+the mode step hold at every one of them; against the run with gm and quad alone extracted, M3's
+margin at ss_hot_fast_passives moved by 0.5 mV and IIP3 by 0.05 dB or less at every crossing.
 
 One crossing misses: slow transistors at 85 C and 1.62 V with low poly resistance
 (ss_hot_fast_passives). There M3 keeps -16 mV in LP and -6 mV in HL. The constant-gm bias raises

@@ -125,7 +125,8 @@ proc source_of {run_folder curve} {
     set rest [expr {$schematic ? ", the other blocks schematic" : ""}]
     set short_rest [expr {$schematic ? ", other blocks schematic" : ""}]
     return [list long "$names extracted from their layouts ($kind)$rest" \
-        short "[join $extracted {, }] extracted ($kind)$short_rest"]
+        short "[join [lmap cell $extracted {string map {lasmira_ {}} $cell}] {, }] extracted\
+        ($kind)$short_rest"]
 }
 
 # ---- limits of the specification rows ------------------------------------------------------------

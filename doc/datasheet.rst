@@ -105,7 +105,7 @@ layouts (capacitance only) in every bench that holds them.
 
 Written by tools/datasheet_table.tcl (``make datasheet``) from the spec/values.csv of
 ``signoff run signoff/lasmira.toml``, as ``.ci/run`` ran it on a clean clone of commit
-82db8c3 on 2026-12-24 (CI wall time 2341 s). Each figure is the worst at that corner over the
+31fd2b4 on 2026-12-24 (CI wall time 2234 s). Each figure is the worst at that corner over the
 row's points and mismatch seeds. A dash (—) marks a corner where the row does not run.
 
 .. list-table::
@@ -234,7 +234,7 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
    * - bias_loop_gain
      - at most 0.8 V/V
      - 0.604
-     - 0.0220
+     - 0.572
      - 0.613
      - 0.591
      - 0.635

@@ -436,7 +436,7 @@ stress run took 330 to 370 s, a wake or modestep run about 4 minutes. The rows o
 ``signoff run signoff/lasmira.toml`` took 1588 s of about 12,000 s of runs on 8 cores, so they
 are bound by the cores and not by one long run; the four faults took 642 s and the six drawn
 cells' own configurations under 15 s each. ``.ci/run`` on a clean clone of 82db8c3 with an empty
-HOME took 2341 s, against the 30 minutes that the specification's CI aims at and the 15 minutes
+HOME took 2341 s, and on 31fd2b4 2234 s (rows 1498 s, faults 638 s), against the 30 minutes that the specification's CI aims at and the 15 minutes
 of the project's goal; the goal stands in the pending list (``ci_wall_time``, attempts in the record CI wall time). The first clean-clone
 run with the six blocks extracted (29cd083) took 2062 s. iip3's twelve runs are a third of the
 rows' time.

@@ -19,6 +19,10 @@ at 30 minutes. Runs on a clean clone with an empty HOME, with all six blocks ext
      - 2341
      - 1588
      - 642
+   * - 31fd2b4
+     - 2234
+     - 1498
+     - 638
 
 Where the time goes, from the run folders of 82db8c3 (first to last file of each run, one
 thread a run): iip3 3,934 s over 12 runs (two 250 ns transients at a 6.1 ps step each), stress

@@ -65,8 +65,8 @@ All six blocks of the core are drawn; the top level's wiring is not.
 The [datasheet](doc/datasheet.rst) gives every row at each corner, with curves and the layouts.
 
 The table below is written by `tools/results_table.tcl` from the `spec/values.csv` of the
-`signoff run signoff/lasmira.toml` that `.ci/run` made on a clean clone of commit 82db8c3
-(2026-12-24; the whole CI took 2341 s on 8 cores). All six blocks of the core are simulated as
+`signoff run signoff/lasmira.toml` that `.ci/run` made on a clean clone of commit 31fd2b4
+(2026-12-24; the whole CI took 2234 s on 8 cores). All six blocks of the core are simulated as
 extracted from their layouts (capacitance only) wherever a bench holds them; the peaking
 inductor lasmira_lpk is a lumped schematic, and the last column says which. The model's rows
 come from the Verilog-A model, fitted in each run to those cells. The value is the worst over

@@ -378,8 +378,9 @@ part of a ramp, before either device conducts. All six blocks are drawn (floorpl
        ramp run at ss_cold (ifn to gn at 0.78 us, vdd 1.27 V) and 79 mV at ss_hot
      - Below about 1.3 V of supply at the slow corners neither the start pull-up xms1 nor the
        vlo hold xms4 conducts, so vlo stayed near 0 V
-     - An 80 kohm res_high_po from vdd to vlo (xrhold), which has no threshold; an ideal
-       60 or 100 kohm there read 0.7 mV over at ss_cold, extracted
+     - An 80 kohm res_high_po from vdd to vlo (xrhold), which has no threshold (an ideal 60
+       or 100 kohm, tried first, read 0.7 mV over at ss_cold). Drawn, the stress row reads
+       0.97 mV at ss_cold and 2.0 mV at worst (ff_hot) in the CI run of 73e06bc, extracted
    * - The same run read the bias loop's return ratio as 2000 at ss_cold
      - Its op ended dead (degen -0.003 mV), as in startup, with nodesets on degen and the
        cascode lines
@@ -392,7 +393,8 @@ part of a ramp, before either device conducts. All six blocks are drawn (floorpl
        had the same flaw in their ac and dc sweeps
      - The three benches keep the gmin at which the op ran, loopgain and headroom take the op
        again after the ac, and gmdc checks degen at every point of its sweeps; a dead core
-       fails each. loopgain at ss_cold then reads 0.572, extracted bias
+       fails each. loopgain at ss_cold then reads 0.572, extracted bias (CI run of
+       73e06bc)
    * - Not a row: headroom with the six mismatch seeds at ff_hot (the row runs them at
        typical) read 23 mV on seed 1, the four switches at the LO crossing alike
      - A common-mode shift of the IF: its level is set by M10's current against the gm's,
@@ -405,7 +407,13 @@ part of a ramp, before either device conducts. All six blocks are drawn (floorpl
        ss_cold
      - Its forced op ended dead (degen -0.24 mV) with nodesets on every line
      - bias_startup keeps nodesets on gate_n and start only and takes the op again at two
-       other gmin, as startup does: 0.94 us at ss_cold, extracted
+       other gmin, as startup does: 0.94 us at ss_cold, extracted (CI run of 73e06bc,
+       signoff/lasmira_bias.toml)
+   * - ``make curves`` on the six extracted blocks made no IIP3 against LO: all six runs
+       timed out
+     - Its iip3_lo bench kept the 4 minutes of the gm and quad alone extracted; one iip3 run
+       now takes up to 6 minutes on a loaded machine
+     - 13 minutes, as the iip3 bench; the figure was made on 22262cb (record Datasheet curves)
    * - The noise bench failed on the extracted load
      - It read RL's and M10's noise by device name, which extraction renames
      - A copy of the load at the mixer's operating point, held by 1 H at the IF's DC, gives

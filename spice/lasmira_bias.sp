@@ -58,8 +58,8 @@ xmsin hold start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 * vlo pull-up for the first part of a supply ramp, where at ss_cold neither xms1 nor xms4
 * conducts (vdd under about 1.3 V) and vlo stayed near 0 V: 245 mV over the supply from
 * gate to drain, extracted. 80 kohm and the 5 pF on vlo lag a 1 us ramp by about 0.7 V,
-* so the switch gates stay 1.3 V or less from their drains; running, it adds 0.5 uA (vlo
-* 40 mV under vdd) to a few uA to the replica's 90 uA
+* so the switch gates stay 1.3 V or less from their drains. Running, vlo sits 40 mV under
+* vdd, so it adds 0.5 uA to the replica's 90 uA
 xrhold vdd vlo vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * vg1: 37 mirror fingers, 210 uA, into a 1/20 copy of M1 at its finger width, so I1 is

@@ -34,9 +34,9 @@ xbb ifp ifn bb_load
 
 * LO gates: vlo at the crossing; vlo +- the LO's open-circuit peak at the peak. Equal and
 * opposite currents then flow through the two gate resistors, so vlo does not move.
-egp xdut.gp peakp xdut.vlo 0 1
+egp xdut.xbody.gp peakp xdut.xbody.vlo 0 1
 vpeakp peakp 0 0
-egn xdut.gn peakn xdut.vlo 0 1
+egn xdut.xbody.gn peakn xdut.xbody.vlo 0 1
 vpeakn peakn 0 0
 
 * IF test current for the load impedance
@@ -44,51 +44,51 @@ iifp 0 ifp dc 0 ac 0
 iifn 0 ifn dc 0 ac 0
 
 * sizes as in spice/lasmira_gm.sp and spice/lasmira_quad.sp
-xs1ap xdut.xgm.v2p xdut.vg1 rfp 0 shadow_n w=75 nf=15
-xs1an xdut.xgm.v2n xdut.vg1 rfn 0 shadow_n w=75 nf=15
-xs1bp xdut.xgm.v2p xdut.vg1h rfp 0 shadow_n w=25 nf=5
-xs1bn xdut.xgm.v2n xdut.vg1h rfn 0 shadow_n w=25 nf=5
-xs3p xdut.op xdut.vg3 xdut.xgm.v2p 0 shadow_n w=50 nf=10
-xs3n xdut.on xdut.vg3 xdut.xgm.v2n 0 shadow_n w=50 nf=10
-xs5p vdd xdut.vg5h xdut.xgm.v2p 0 shadow_n w=20 nf=4
-xs5n vdd xdut.vg5h xdut.xgm.v2n 0 shadow_n w=20 nf=4
-xs9ap xdut.xgm.v2p xdut.vbp vdd vdd shadow_p w=40 nf=4
-xs9an xdut.xgm.v2n xdut.vbp vdd vdd shadow_p w=40 nf=4
-xs9bp xdut.xgm.v2p xdut.vbph vdd vdd shadow_p w=20 nf=2
-xs9bn xdut.xgm.v2n xdut.vbph vdd vdd shadow_p w=20 nf=2
-xsw1 ifp xdut.gp xdut.sp 0 shadow_n w=40 nf=8
-xsw2 ifn xdut.gn xdut.sp 0 shadow_n w=40 nf=8
-xsw3 ifn xdut.gp xdut.sn 0 shadow_n w=40 nf=8
-xsw4 ifp xdut.gn xdut.sn 0 shadow_n w=40 nf=8
+xs1ap xdut.xbody.xgm.v2p xdut.xbody.vg1 rfp 0 shadow_n w=75 nf=15
+xs1an xdut.xbody.xgm.v2n xdut.xbody.vg1 rfn 0 shadow_n w=75 nf=15
+xs1bp xdut.xbody.xgm.v2p xdut.xbody.vg1h rfp 0 shadow_n w=25 nf=5
+xs1bn xdut.xbody.xgm.v2n xdut.xbody.vg1h rfn 0 shadow_n w=25 nf=5
+xs3p xdut.xbody.op xdut.xbody.vg3 xdut.xbody.xgm.v2p 0 shadow_n w=50 nf=10
+xs3n xdut.xbody.on xdut.xbody.vg3 xdut.xbody.xgm.v2n 0 shadow_n w=50 nf=10
+xs5p vdd xdut.xbody.vg5h xdut.xbody.xgm.v2p 0 shadow_n w=20 nf=4
+xs5n vdd xdut.xbody.vg5h xdut.xbody.xgm.v2n 0 shadow_n w=20 nf=4
+xs9ap xdut.xbody.xgm.v2p xdut.xbody.vbp vdd vdd shadow_p w=40 nf=4
+xs9an xdut.xbody.xgm.v2n xdut.xbody.vbp vdd vdd shadow_p w=40 nf=4
+xs9bp xdut.xbody.xgm.v2p xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
+xs9bn xdut.xbody.xgm.v2n xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
+xsw1 ifp xdut.xbody.gp xdut.xbody.sp 0 shadow_n w=40 nf=8
+xsw2 ifn xdut.xbody.gn xdut.xbody.sp 0 shadow_n w=40 nf=8
+xsw3 ifn xdut.xbody.gp xdut.xbody.sn 0 shadow_n w=40 nf=8
+xsw4 ifp xdut.xbody.gn xdut.xbody.sn 0 shadow_n w=40 nf=8
 
 * sizes as in spice/lasmira_load.sp
-xs10ap ifp xdut.vbp vdd vdd shadow_p w=100 nf=10
-xs10an ifn xdut.vbp vdd vdd shadow_p w=100 nf=10
-xs10bp ifp xdut.vbph vdd vdd shadow_p w=60 nf=6
-xs10bn ifn xdut.vbph vdd vdd shadow_p w=60 nf=6
+xs10ap ifp xdut.xbody.vbpa vdd vdd shadow_p w=100 nf=10
+xs10an ifn xdut.xbody.vbpa vdd vdd shadow_p w=100 nf=10
+xs10bp ifp xdut.xbody.vbph vdd vdd shadow_p w=60 nf=6
+xs10bn ifn xdut.xbody.vbph vdd vdd shadow_p w=60 nf=6
 
 * sizes as in spice/lasmira_bias.sp, on its labelled inner nets; gate_k is gate_n here
-xsp1 xdut.xbias.left_p xdut.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
-xsp1c xdut.gate_n xdut.xbias.cascode_p xdut.xbias.left_p vdd shadow_p w=20 l=0.5 nf=4
-xsp2 xdut.xbias.right_p xdut.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
-xsp2c xdut.xbias.gate_p xdut.xbias.cascode_p xdut.xbias.right_p vdd shadow_p w=20 l=0.5 nf=4
-xsn1c xdut.gate_n xdut.xbias.cascode_n xdut.xbias.left_n 0 shadow_n w=8 l=0.5 nf=2
-xsn1 xdut.xbias.left_n xdut.gate_n 0 0 shadow_n w=4 l=1 nf=2
-xsn2c xdut.xbias.gate_p xdut.xbias.cascode_n xdut.xbias.right_n 0 shadow_n w=8 l=0.5 nf=2
-xsn2_1 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
-xsn2_2 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
-xsn2_3 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
-xsn2_4 xdut.xbias.right_n xdut.gate_n xdut.xbias.degen 0 shadow_n w=4 l=1 nf=2
-xsp3 xdut.xbias.cascode_n xdut.xbias.cascode_p vdd vdd shadow_p w=1 l=0.6 nf=1
-xsn4 xdut.xbias.cascode_p xdut.gate_n 0 0 shadow_n w=4 l=1 nf=2
-xsp5 xdut.xbias.feed1 xdut.xbias.gate_p vdd vdd shadow_p w=185 l=0.5 nf=37
-xsp5c xdut.vg1 xdut.xbias.cascode_p xdut.xbias.feed1 vdd shadow_p w=185 l=0.5 nf=37
-xs1c xdut.vg1 xdut.vg3 xdut.xbias.drain1 0 shadow_n w=6 nf=1
-xs1r xdut.xbias.drain1 xdut.vg1 0 0 shadow_n w=5 nf=1
-xsp6 xdut.vg3 xdut.xbias.gate_p vdd vdd shadow_p w=60 l=0.5 nf=12
-xsn7c xdut.vg5 xdut.xbias.cascode_n xdut.xbias.tap5 0 shadow_n w=8 l=0.5 nf=2
-xsn7 xdut.xbias.tap5 xdut.gate_n 0 0 shadow_n w=4 l=1 nf=2
-xsn8 xdut.vbp xdut.gate_n 0 0 shadow_n w=8 l=1 nf=4
+xsp1 xdut.xbody.xbias.left_p xdut.xbody.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
+xsp1c xdut.xbody.gate_n xdut.xbody.xbias.cascode_p xdut.xbody.xbias.left_p vdd shadow_p w=20 l=0.5 nf=4
+xsp2 xdut.xbody.xbias.right_p xdut.xbody.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
+xsp2c xdut.xbody.xbias.gate_p xdut.xbody.xbias.cascode_p xdut.xbody.xbias.right_p vdd shadow_p w=20 l=0.5 nf=4
+xsn1c xdut.xbody.gate_n xdut.xbody.xbias.cascode_n xdut.xbody.xbias.left_n 0 shadow_n w=8 l=0.5 nf=2
+xsn1 xdut.xbody.xbias.left_n xdut.xbody.gate_n 0 0 shadow_n w=4 l=1 nf=2
+xsn2c xdut.xbody.xbias.gate_p xdut.xbody.xbias.cascode_n xdut.xbody.xbias.right_n 0 shadow_n w=8 l=0.5 nf=2
+xsn2_1 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsn2_2 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsn2_3 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsn2_4 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsp3 xdut.xbody.xbias.cascode_n xdut.xbody.xbias.cascode_p vdd vdd shadow_p w=1 l=0.6 nf=1
+xsn4 xdut.xbody.xbias.cascode_p xdut.xbody.gate_n 0 0 shadow_n w=4 l=1 nf=2
+xsp5 xdut.xbody.xbias.feed1 xdut.xbody.xbias.gate_p vdd vdd shadow_p w=185 l=0.5 nf=37
+xsp5c xdut.xbody.vg1 xdut.xbody.xbias.cascode_p xdut.xbody.xbias.feed1 vdd shadow_p w=185 l=0.5 nf=37
+xs1c xdut.xbody.vg1 xdut.xbody.vg3 xdut.xbody.xbias.drain1 0 shadow_n w=6 nf=1
+xs1r xdut.xbody.xbias.drain1 xdut.xbody.vg1 0 0 shadow_n w=5 nf=1
+xsp6 xdut.xbody.vg3 xdut.xbody.xbias.gate_p vdd vdd shadow_p w=60 l=0.5 nf=12
+xsn7c xdut.xbody.vg5 xdut.xbody.xbias.cascode_n xdut.xbody.xbias.tap5 0 shadow_n w=8 l=0.5 nf=2
+xsn7 xdut.xbody.xbias.tap5 xdut.xbody.gate_n 0 0 shadow_n w=4 l=1 nf=2
+xsn8 xdut.xbody.vbp xdut.xbody.gate_n 0 0 shadow_n w=8 l=1 nf=4
 
 .control
 * margin of a device: |vds| - |vdsat|, or 10 V for one that is off in LP
@@ -106,7 +106,7 @@ foreach peak 0 1
   * an op that ends with the core dead is taken again at two other gmin, as in the
   * startup bench
   foreach conductance 1e-13 1e-11
-    if v(xdut.xbias.degen) lt 10e-3
+    if v(xdut.xbody.xbias.degen) lt 10e-3
       option gmin = $conductance
       op
     end
@@ -137,7 +137,7 @@ foreach peak 0 1
   print m_mv
   let low = vecmin(m)
   * a dead core would pass, every device off with Vds to spare
-  let running = v(xdut.xbias.degen) gt 10e-3
+  let running = v(xdut.xbody.xbias.degen) gt 10e-3
   let low = low*running - (1 - running)
   let worst = $worst
   let worst = low*(low lt worst) + worst*(low ge worst)
@@ -151,7 +151,7 @@ alter @vep[acmag] = 0.5
 alter @ven[acmag] = 0.5
 alter @ven[acphase] = 180
 ac lin 1 2.4e9 2.4e9
-let quad_per_emf = mag(l.xdut.xlpkp.lpk#branch)/0.5
+let quad_per_emf = mag(l.xdut.xbody.xlpkp.lpk#branch)/0.5
 set quad_per_emf = "$&quad_per_emf"
 alter @vep[acmag] = 0
 alter @ven[acmag] = 0
@@ -167,7 +167,7 @@ set if_peak = "$&if_peak"
 * each ac takes its own op, at the gmin kept from the loop; one taken again here says
 * whether they ran dead
 op
-let after = v(xdut.xbias.degen) gt 10e-3
+let after = v(xdut.xbody.xbias.degen) gt 10e-3
 set after = "$&after"
 
 * M10 at the crossing's operating point, less that swing

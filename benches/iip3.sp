@@ -28,18 +28,18 @@ xbb ifp ifn bb_load
 .tran {twin/32768} {tsettle+twin} {tsettle-4*twin/32768} {twin/32768}
 
 .control
-save ifp ifn l.xdut.xlpkp.lpk#branch l.xdut.xlpkn.lpk#branch
+save ifp ifn l.xdut.xbody.xlpkp.lpk#branch l.xdut.xbody.xlpkn.lpk#branch
 run
 let vout = v(ifp) - v(ifn)
 * differential current into the quad, for the records
-let iquad = l.xdut.xlpkp.lpk#branch - l.xdut.xlpkn.lpk#branch
+let iquad = l.xdut.xbody.xlpkp.lpk#branch - l.xdut.xbody.xlpkn.lpk#branch
 let pin_dbm = 0*time + pin
 write iip3_pos.raw vout iquad pin_dbm
 
 alter vsgn dc = -1
 run
 let vout = v(ifp) - v(ifn)
-let iquad = l.xdut.xlpkp.lpk#branch - l.xdut.xlpkn.lpk#branch
+let iquad = l.xdut.xbody.xlpkp.lpk#branch - l.xdut.xbody.xlpkn.lpk#branch
 let pin_dbm = 0*time + pin
 write iip3_neg.raw vout iquad pin_dbm
 .endc

@@ -21,7 +21,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 * operating point at the bias loop's working point, as in the startup bench
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
+.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
 
 * output on a grid of 32 points an LO period, also the largest step; the lines' levels,
 * averaged over a period, are judged, not the LO's shape
@@ -29,7 +29,7 @@ xbb ifp ifn bb_load
 .tran {1/flo/32} {tstop} 0 {1/flo/32}
 
 .control
-save v(xdut.vg1h) v(xdut.vg5h) v(xdut.vbph) v(xdut.vg1) v(xdut.vg5) v(xdut.vbp) ifp ifn
+save v(xdut.xbody.vg1h) v(xdut.xbody.vg5h) v(xdut.xbody.vbph) v(xdut.xbody.vg1) v(xdut.xbody.vg5) v(xdut.xbody.vbp) ifp ifn
 run
 let n = length(time)
 let dt = 1/flo/32
@@ -40,17 +40,17 @@ let dt = 1/flo/32
 * that ends at 0 V. Every wave is cut to start one period in, where the average begins
 let area = integ((v(ifp) + v(ifn))/2)
 let common = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.vg1h))
+let area = integ(v(xdut.xbody.vg1h))
 let vg1h = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.vg5h))
+let area = integ(v(xdut.xbody.vg5h))
 let vg5h = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.vbph))
+let area = integ(v(xdut.xbody.vbph))
 let vbph = (area[32, n-1] - area[0, n-33])*flo
-let whole = v(xdut.vg1)
+let whole = v(xdut.xbody.vg1)
 let vg1 = whole[32, n-1]
-let whole = v(xdut.vg5)
+let whole = v(xdut.xbody.vg5)
 let vg5 = whole[32, n-1]
-let whole = v(xdut.vbp)
+let whole = v(xdut.xbody.vbp)
 let vbp = whole[32, n-1]
 let tw = time[32, n-1]
 

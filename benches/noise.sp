@@ -14,8 +14,8 @@ vlop lop 0 0
 vlon lon 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
-vgp xdut.gp 0 {vdd}
-vgn xdut.gn 0 0
+vgp xdut.xbody.gp 0 {vdd}
+vgn xdut.xbody.gn 0 0
 * IF test current for the load's transimpedance
 iifp 0 ifp dc 0 ac 0
 iifn 0 ifn dc 0 ac 0
@@ -42,9 +42,9 @@ let kt4r = 4*1.380649e-23*(273.15 + 27)*100
 
 * the copy at the mixer's operating point
 op
-let line_dc = v(xdut.vbp)
+let line_dc = v(xdut.xbody.vbp)
 alter @vbpc[dc] = $&line_dc
-let line_dc = v(xdut.vbph)
+let line_dc = v(xdut.xbody.vbph)
 alter @vbphc[dc] = $&line_dc
 let line_dc = v(ifp)
 alter @vholdp[dc] = $&line_dc
@@ -54,7 +54,7 @@ alter @vholdn[dc] = $&line_dc
 * held gain to the quad: the differential quad current per volt of source at 2.4 GHz, and
 * the load's differential transimpedance at 10 MHz, where the commutated signal lands
 ac lin 1 2.4e9 2.4e9
-let quad_per_volt = mag(l.xdut.xlpkp.lpk#branch - l.xdut.xlpkn.lpk#branch)/2
+let quad_per_volt = mag(l.xdut.xbody.xlpkp.lpk#branch - l.xdut.xbody.xlpkn.lpk#branch)/2
 set quad_per_volt = "$&quad_per_volt"
 alter @vin[acmag] = 0
 alter @iifp[acmag] = 1

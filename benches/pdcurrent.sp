@@ -22,21 +22,21 @@ xbb ifp ifn bb_load
 .tran {1/flo/16} {tpark+twin} 0 {1/flo/16}
 
 .control
-save vdd#branch vmode#branch venable#branch v(xdut.vlo) v(xdut.vg1) v(xdut.vbp) v(xdut.xbias.degen)
+save vdd#branch vmode#branch venable#branch v(xdut.xbody.vlo) v(xdut.xbody.vg1) v(xdut.xbody.vbp) v(xdut.xbody.xbias.degen)
 run
 let tstop = tpark + twin
 meas tran isupply avg vdd#branch from=$&tpark to=$&tstop
 meas tran imode avg vmode#branch from=$&tpark to=$&tstop
 meas tran ienable avg venable#branch from=$&tpark to=$&tstop
-meas tran vlo_avg avg v(xdut.vlo) from=$&tpark to=$&tstop
+meas tran vlo_avg avg v(xdut.xbody.vlo) from=$&tpark to=$&tstop
 let last = length(time) - 1
 let supply_ua = 1e6*abs(isupply)
 let mode_pin_ua = 1e6*abs(imode)
 let enable_pin_ua = 1e6*abs(ienable)
 let vlo_margin_mv = 1000*(vdd - vlo_avg)
-let vg1_mv = 1000*v(xdut.vg1)[last]
-let vbp_margin_mv = 1000*(vdd - v(xdut.vbp)[last])
-let degen_mv = 1000*v(xdut.xbias.degen)[last]
+let vg1_mv = 1000*v(xdut.xbody.vg1)[last]
+let vbp_margin_mv = 1000*(vdd - v(xdut.xbody.vbp)[last])
+let degen_mv = 1000*v(xdut.xbody.xbias.degen)[last]
 echo "supply_ua = $&supply_ua"
 echo "mode_pin_ua = $&mode_pin_ua"
 echo "enable_pin_ua = $&enable_pin_ua"

@@ -22,17 +22,17 @@ xbb ifp ifn bb_load
 
 * forced start: gate_n at the loop's working point, start low. Nodesets on the other
 * lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
+.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
 * zero-current state; with dead = 0 these are the nodes' values at vdd = 0 anyway.
 * vdd and the pins need theirs too: under uic an unset source node starts at 0 and its
 * step to vdd kicks gate_p 1.4 V above the supply through the mirror's gate capacitance
-.ic v(xdut.gate_n)=0 v(xdut.xbias.cascode_n)=0 v(xdut.xbias.gate_p)={dead*vdd} v(xdut.xbias.cascode_p)={dead*vdd} v(xdut.xbias.start)=0
+.ic v(xdut.xbody.gate_n)=0 v(xdut.xbody.xbias.cascode_n)=0 v(xdut.xbody.xbias.gate_p)={dead*vdd} v(xdut.xbody.xbias.cascode_p)={dead*vdd} v(xdut.xbody.xbias.start)=0
 .ic v(vdd)={dead*vdd} v(mode)={dead*hl*vdd} v(enable)={dead*vdd}
 
 .control
 * Labelled nets only: the drawn bias is extracted flat and its devices lose their names.
 * The reference current is v(degen) over R_T, so v(degen) stands for it
-set saved = ( v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) v(xdut.xbias.degen) v(xdut.gate_n) v(xdut.xbias.start) )
+set saved = ( v(xdut.xbody.vg1) v(xdut.xbody.vg3) v(xdut.xbody.vg5) v(xdut.xbody.vbp) v(xdut.xbody.vlo) v(ifp) v(ifn) v(xdut.xbody.xbias.degen) v(xdut.xbody.gate_n) v(xdut.xbody.xbias.start) )
 save $saved
 * The op of the extracted bias and mode block fails at some corners and seeds by the
 * luck of round-off (gmin and source stepping fail, and the transient op ends in the dead
@@ -42,7 +42,7 @@ foreach conductance 1e-12 1e-13 1e-11
   if $forced_mv lt 10
     option gmin = $conductance
     op
-    let degen_now = v(xdut.xbias.degen)*1e3
+    let degen_now = v(xdut.xbody.xbias.degen)*1e3
     set forced_mv = "$&degen_now"
   end
 end
@@ -72,14 +72,14 @@ foreach run 0 1
   end
   let tfrom = tramp*(1 - $run)
   let tlen = tstop_ramp*(1 - $run) + tstop_dead*$run
-  let degen = v(xdut.xbias.degen)
+  let degen = v(xdut.xbody.xbias.degen)
   * injector's gate to source, 0.55 V or more below zero once released
-  let hold = v(xdut.gate_n) - v(xdut.xbias.start)
+  let hold = v(xdut.xbody.gate_n) - v(xdut.xbody.xbias.start)
   let common = (v(ifp) + v(ifn))/2
   let last = length(time) - 1
   * latest time at which any line is more than 1% from its value at the run's end
   let tout = 0
-  foreach name v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) degen common
+  foreach name v(xdut.xbody.vg1) v(xdut.xbody.vg3) v(xdut.xbody.vg5) v(xdut.xbody.vbp) v(xdut.xbody.vlo) degen common
     let wave = $name
     let final = wave[last]
     let outside = abs(wave - final) gt 0.01*abs(final)

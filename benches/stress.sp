@@ -26,6 +26,6 @@ xbb ifp ifn bb_load
 
 * forced start: gate_n at the loop's working point, start low. Nodesets on the other
 * lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
+.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
 .options interp
 .tran {1/flo/steps} {tstop} 0 {1/flo/steps}

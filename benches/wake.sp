@@ -19,11 +19,11 @@ xbb ifp ifn bb_load
 
 * forced start: gate_n at the loop's working point, start low. Nodesets on the other
 * lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
-.nodeset v(xdut.gate_n)=0.8 v(xdut.xbias.start)=0
+.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
 .options interp
 
 .control
-set saved = ( v(xdut.vg1) v(xdut.vg3) v(xdut.vg5) v(xdut.vbp) v(xdut.vlo) v(ifp) v(ifn) v(xdut.xbias.degen) v(xdut.gate_n) v(xdut.xbias.start) )
+set saved = ( v(xdut.xbody.vg1) v(xdut.xbody.vg3) v(xdut.xbody.vg5) v(xdut.xbody.vbp) v(xdut.xbody.vlo) v(ifp) v(ifn) v(xdut.xbody.xbias.degen) v(xdut.xbody.gate_n) v(xdut.xbody.xbias.start) )
 save $saved
 * forced start, as in the startup bench: 10 mV or more on R_T
 * The op of the extracted bias and mode block fails at some corners and seeds by the
@@ -34,7 +34,7 @@ foreach conductance 1e-12 1e-13 1e-11
   if $forced_mv lt 10
     option gmin = $conductance
     op
-    let degen_now = v(xdut.xbias.degen)*1e3
+    let degen_now = v(xdut.xbody.xbias.degen)*1e3
     set forced_mv = "$&degen_now"
   end
 end
@@ -54,21 +54,21 @@ tran $&dt $&tstop 0 $&dt
 let n = length(time)
 * every wave averaged over the LO period that ends at each sample, as in the modestep
 * bench: the LO ripple on vlo and the IF cancels there
-let area = integ(v(xdut.vg1))
+let area = integ(v(xdut.xbody.vg1))
 let vg1 = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.vg3))
+let area = integ(v(xdut.xbody.vg3))
 let vg3 = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.vg5))
+let area = integ(v(xdut.xbody.vg5))
 let vg5 = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.vbp))
+let area = integ(v(xdut.xbody.vbp))
 let vbp = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.vlo))
+let area = integ(v(xdut.xbody.vlo))
 let vlo = (area[32, n-1] - area[0, n-33])*flo
-let area = integ(v(xdut.xbias.degen))
+let area = integ(v(xdut.xbody.xbias.degen))
 let degen = (area[32, n-1] - area[0, n-33])*flo
 let area = integ((v(ifp) + v(ifn))/2)
 let common = (area[32, n-1] - area[0, n-33])*flo
-let hold = v(xdut.gate_n) - v(xdut.xbias.start)
+let hold = v(xdut.xbody.gate_n) - v(xdut.xbody.xbias.start)
 let tw = time[32, n-1]
 let last = length(tw) - 1
 

@@ -4,7 +4,7 @@
 # each row ABBA between the p and n sides with a dummy finger at each end. The p side's CL
 # stands left of the column and the n side's right, one the mirror of the other. ifp and
 # ifn run as metal4 trunks from RL down through both M10 rows to the bottom edge, vdd in
-# metal4 between them to the top edge; vbp and vbph leave at the left edge in metal2.
+# metal4 between them to the top edge; vbpa and vbph leave at the left edge in metal2.
 
 # ---- sizes, per side ----
 # RL, each side's own size (about 325 ohm)
@@ -303,7 +303,7 @@ set reach [expr {0.435 + 0.25 + 0.3}]
 load lasmira_load
 units microns
 
-set m10ap {vbp vdd ifp};   set m10an {vbp vdd ifn}
+set m10ap {vbpa vdd ifp};  set m10an {vbpa vdd ifn}
 set m10bp {vbph vdd ifp};  set m10bn {vbph vdd ifn}
 set half10 [expr {$w10 / 2.0}]
 set aislands [islands [abba $nf10a $m10ap $m10an]]
@@ -346,8 +346,8 @@ ring p 0 0 $cell_right $cell_top
 ring n [expr {$ntap_left - 0.6}] [expr {$well_bottom + 0.3}] [expr {$ntap_right + 0.6}] $ntap_top
 rect nwell [expr {$ntap_left - 0.9}] $well_bottom [expr {$ntap_right + 0.9}] [expr {$ntap_top + 0.3}]
 
-# gates: vbp above M10a, vbph below M10b
-set vbp_line [gateline $m10a t]
+# gates: vbpa above M10a, vbph below M10b
+set vbpa_line [gateline $m10a t]
 set vbph_line [gateline $m10b b]
 foreach placed [list $m10a $m10b] {
     dummies $placed $ntap_left $ntap_right
@@ -415,8 +415,8 @@ trunk [expr {$centre - $vdd_half}] [expr {$centre + $vdd_half}] \
     [list [dict get $abands vdd] [dict get $bbands vdd] \
          [list [expr {$ntap_left - 0.6}] [expr {$ntap_right + 0.6}] $rlvdd_y1 $rlvdd_y2]]
 
-# vbp and vbph to the left edge in metal2, from a via stub at each gate line's left end
-foreach {net placed line side} [list vbp $m10a $vbp_line t vbph $m10b $vbph_line b] {
+# vbpa and vbph to the left edge in metal2, from a via stub at each gate line's left end
+foreach {net placed line side} [list vbpa $m10a $vbpa_line t vbph $m10b $vbph_line b] {
     lassign $line line_y1 line_y2
     set x [expr {[dict get $placed x0] - 0.45}]
     if {$side eq "t"} {
@@ -452,7 +452,7 @@ foreach x [list $clp_x $cln_x] {
 
 # ports, in the schematic's order
 foreach net {ifp ifn} { pin $net m4 $rl_x($net) 0.3 }
-pin vbp m2 0.3 $exit_y(vbp)
+pin vbpa m2 0.3 $exit_y(vbpa)
 pin vbph m2 0.3 $exit_y(vbph)
 pin vdd m4 $centre [expr {$cell_top - 0.3}]
 pin vss m1 0.3 [expr {$cell_top / 2.0}]

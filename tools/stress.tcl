@@ -156,12 +156,12 @@ proc stress::save_line {pairs} {
             if {$node ne "0"} { lappend nodes "v($node)" }
         }
     }
-    return "save [lsort -unique [concat $nodes [list v(xdut.xbias.degen)]]]"
+    return "save [lsort -unique [concat $nodes [list v(xdut.xbody.xbias.degen)]]]"
 }
 
 # ngspice control lines that print v(degen) at the run's end, in mV
 proc stress::degen_probe {} {
-    return [list "let degen_wave = v(xdut.xbias.degen)" \
+    return [list "let degen_wave = v(xdut.xbody.xbias.degen)" \
         "let degen_end_mv = 1000*degen_wave\[length(degen_wave) - 1\]" \
         "echo \"degen_end_mv = \$&degen_end_mv\""]
 }

@@ -13,8 +13,8 @@ vlon lon 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 * switch state held: sw1 and sw3 on, sw2 and sw4 off
-vgp xdut.gp 0 {vdd}
-vgn xdut.gn 0 0
+vgp xdut.xbody.gp 0 {vdd}
+vgn xdut.xbody.gn 0 0
 
 .control
 save rfp rfn ep en

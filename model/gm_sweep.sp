@@ -1,15 +1,8 @@
 * gm_sweep: the transconductor through 50 ohm, one side at a time, for the model's fit.
-* Included by model/run.tcl after the corner's header and cells; writes into the run folder.
+* Included by model/run.tcl after the corner's header, cells and top; writes into the run folder.
 
-* the mixer's blocks as in spice/lasmira.sp, LO at rest
-xgm rfp rfn op on vg1 vg1h vg3 vg5h vbp vbph vdd 0 lasmira_gm
-xlpkp op sp lasmira_lpk
-xlpkn on sn lasmira_lpk
-xquad sp sn gp gn ifp ifn 0 lasmira_quad
-xlo lop lon gp gn vlo 0 lasmira_lo_ac
-xload ifp ifn vbp vbph vdd 0 lasmira_load
-xbias vdd 0 enable pd gate_n gate_n vg1 vg3 vg5 vbp vlo lasmira_bias
-xmode mode enable vg1 vg5 vbp vg1h vg5h vbph pd vdd 0 lasmira_mode
+* the mixer, LO at rest
+xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
@@ -32,17 +25,17 @@ vlon lon 0 0
 set wr_vecnames
 set wr_singlescale
 op
-let vlo_dc = v(vlo)
+let vlo_dc = v(xdut.xbody.vlo)
 let vif_dc = v(ifp)
-let vbp_dc = v(vbp)
-let vbph_dc = v(vbph)
-let itail_p = -i(l.xlpkp.lpk)
-let itail_n = -i(l.xlpkn.lpk)
+let vbpa_dc = v(xdut.xbody.vbpa)
+let vbph_dc = v(xdut.xbody.vbph)
+let itail_p = -i(l.xdut.xbody.xlpkp.lpk)
+let itail_n = -i(l.xdut.xbody.xlpkn.lpk)
 let i1_p = i(vchp)
 let i1_n = i(vchn)
 echo "vlo_dc = $&vlo_dc"
 echo "vif_dc = $&vif_dc"
-echo "vbp_dc = $&vbp_dc"
+echo "vbpa_dc = $&vbpa_dc"
 echo "vbph_dc = $&vbph_dc"
 echo "itail_p = $&itail_p"
 echo "itail_n = $&itail_n"
@@ -54,12 +47,12 @@ alter ichn dc = i1_n
 * EMF of one side from -150 to +150 mV, the other side's at 0
 dc vep -0.15 0.15 0.005
 let emf = v(ep)
-let i_out = -i(l.xlpkp.lpk)
+let i_out = -i(l.xdut.xbody.xlpkp.lpk)
 let i_in = (v(ep) - v(rfp))/50
 wrdata gm_p.txt emf i_out i_in
 dc ven -0.15 0.15 0.005
 let emf = v(en)
-let i_out = -i(l.xlpkn.lpk)
+let i_out = -i(l.xdut.xbody.xlpkn.lpk)
 let i_in = (v(en) - v(rfn))/50
 wrdata gm_n.txt emf i_out i_in
 .endc

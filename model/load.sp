@@ -1,13 +1,15 @@
 * load: the IF node's resistance and capacitance a side, for the model's fit. M10 runs at
 * the mixer's operating point, so its output resistance counts as in the mixer, and the
 * resistance is the slope between two currents about the operating current: V over I
-* would read M10's current as a lower RL.
+* would read M10's current as a lower RL. M10a's gates are held where the common-mode loop
+* put them, so the loop is open here: closed, it would cancel the common half of a step on
+* one side, and RL would read about half.
 * Included by model/run.tcl after the corner's header and cells and a .param line with
-* vbp_dc, vbph_dc and itail (one side's current into the quad).
+* vbpa_dc, vbph_dc and itail (one side's current into the quad).
 
-xload ifp ifn vbp vbph vdd 0 lasmira_load
+xload ifp ifn vbpa vbph vdd 0 lasmira_load
 vdd vdd 0 {vdd}
-vbp vbp 0 {vbp_dc}
+vbpa vbpa 0 {vbpa_dc}
 vbph vbph 0 {vbph_dc}
 .param ilow={itail - 0.1m} ihigh={itail + 0.1m}
 .csparam ilow={ilow} ihigh={ihigh}

@@ -85,8 +85,8 @@ proc fit_model {} {
 
     # transconductor a side, and the mixer's operating point, in HL
     set log [ngspice gm_sweep [concat $common [list ".param hl=1" \
-        [include [file join $::root model gm_sweep.sp]]]]]
-    set point [fit::read_figures $log {vlo_dc vif_dc vbp_dc vbph_dc itail_p itail_n}]
+        [include [file join $::root spice lasmira.sp]] [include [file join $::root model gm_sweep.sp]]]]]
+    set point [fit::read_figures $log {vlo_dc vif_dc vbpa_dc vbph_dc itail_p itail_n}]
     set card [dict create rs 50]
     foreach side {p n} {
         set gm [fit::transconductor [file join $::folder gm_$side.txt]]
@@ -109,13 +109,13 @@ proc fit_model {} {
         dict set card vs_$side [dict get $pair vs]
     }
 
-    return [dict merge $card [fit_load $common [dict get $point vbp_dc] [dict get $point vbph_dc] $itail]]
+    return [dict merge $card [fit_load $common [dict get $point vbpa_dc] [dict get $point vbph_dc] $itail]]
 }
 
-# The load a side, M10 at its operating point
-proc fit_load {common vbp vbph itail} {
-    set log [ngspice load [concat $common [list [format ".param vbp_dc=%.6g vbph_dc=%.6g itail=%.6g" \
-        $vbp $vbph $itail] [include [file join $::root model load.sp]]]]]
+# The load a side, M10 at its operating point and the common-mode loop open
+proc fit_load {common vbpa vbph itail} {
+    set log [ngspice load [concat $common [list [format ".param vbpa_dc=%.6g vbph_dc=%.6g itail=%.6g" \
+        $vbpa $vbph $itail] [include [file join $::root model load.sp]]]]]
     set load [fit::read_figures $log {rl_p rl_n cl_p cl_n}]
     dict for {key value} $load {
         if {$value <= 0} {

@@ -58,7 +58,8 @@ module lasmira(rfp, rfn, lop, lon, ifp, ifn, vdd, vss);
         I(ifp, vss) <+ i_p * (1 + t_p) / 2 + i_n * (1 - t_n) / 2;
         I(ifn, vss) <+ i_p * (1 - t_p) / 2 + i_n * (1 + t_n) / 2;
 
-        // load
+        // load. The IF common-mode loop is left out: it would take most of the common-mode
+        // current that RL mismatch turns differential, so the IIP2 here is conservative.
         I(vdd, ifp) <+ V(vdd, ifp) / rl_p;
         I(vdd, ifn) <+ V(vdd, ifn) / rl_n;
         I(ifp, vss) <+ cl_p * ddt(V(ifp, vss));

@@ -773,7 +773,7 @@ case stress_degen_known {
     set deck [file join $::build stress_degen.cir]
     set channel [open $deck w]
     puts $channel "* stress degen probe\n.subckt inner\nvd degen 0 pwl(0 0 0.5u 0.12 1u 0.08)"
-    puts $channel "rd degen 0 1k\n.ends\n.subckt outer\nxbias inner\n.ends\nxdut outer"
+    puts $channel "rd degen 0 1k\n.ends\n.subckt body\nxbias inner\n.ends\n.subckt outer\nxbody body\n.ends\nxdut outer"
     puts $channel ".tran 10n 1u\n.control\nrun"
     puts $channel [join [stress::degen_probe] \n]
     puts $channel ".endc\n.end"

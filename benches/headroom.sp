@@ -68,27 +68,27 @@ xs10bp ifp xdut.xbody.vbph vdd vdd shadow_p w=60 nf=6
 xs10bn ifn xdut.xbody.vbph vdd vdd shadow_p w=60 nf=6
 
 * sizes as in spice/lasmira_bias.sp, on its labelled inner nets; gate_k is gate_n here
-xsp1 xdut.xbody.xbias.left_p xdut.xbody.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
-xsp1c xdut.xbody.gate_n xdut.xbody.xbias.cascode_p xdut.xbody.xbias.left_p vdd shadow_p w=20 l=0.5 nf=4
-xsp2 xdut.xbody.xbias.right_p xdut.xbody.xbias.gate_p vdd vdd shadow_p w=20 l=0.5 nf=4
-xsp2c xdut.xbody.xbias.gate_p xdut.xbody.xbias.cascode_p xdut.xbody.xbias.right_p vdd shadow_p w=20 l=0.5 nf=4
-xsn1c xdut.xbody.gate_n xdut.xbody.xbias.cascode_n xdut.xbody.xbias.left_n 0 shadow_n w=8 l=0.5 nf=2
-xsn1 xdut.xbody.xbias.left_n xdut.xbody.gate_n 0 0 shadow_n w=4 l=1 nf=2
-xsn2c xdut.xbody.xbias.gate_p xdut.xbody.xbias.cascode_n xdut.xbody.xbias.right_n 0 shadow_n w=8 l=0.5 nf=2
-xsn2_1 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
-xsn2_2 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
-xsn2_3 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
-xsn2_4 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=4 l=1 nf=2
+xsp1 xdut.xbody.xbias.left_p xdut.xbody.xbias.gate_p vdd vdd shadow_p w=80 l=1 nf=4
+xsp1c xdut.xbody.gate_n xdut.xbody.xbias.cascode_p xdut.xbody.xbias.left_p vdd shadow_p w=80 l=1 nf=4
+xsp2 xdut.xbody.xbias.right_p xdut.xbody.xbias.gate_p vdd vdd shadow_p w=80 l=1 nf=4
+xsp2c xdut.xbody.xbias.gate_p xdut.xbody.xbias.cascode_p xdut.xbody.xbias.right_p vdd shadow_p w=80 l=1 nf=4
+xsn1c xdut.xbody.gate_n xdut.xbody.xbias.cascode_n xdut.xbody.xbias.left_n 0 shadow_n w=32 l=0.5 nf=4
+xsn1 xdut.xbody.xbias.left_n xdut.xbody.gate_n 0 0 shadow_n w=12 l=1.5 nf=1
+xsn2c xdut.xbody.xbias.gate_p xdut.xbody.xbias.cascode_n xdut.xbody.xbias.right_n 0 shadow_n w=32 l=0.5 nf=4
+xsn2_1 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=48 l=1.5 nf=4
+xsn2_2 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=48 l=1.5 nf=4
+xsn2_3 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=48 l=1.5 nf=4
+xsn2_4 xdut.xbody.xbias.right_n xdut.xbody.gate_n xdut.xbody.xbias.degen 0 shadow_n w=48 l=1.5 nf=4
 xsp3 xdut.xbody.xbias.cascode_n xdut.xbody.xbias.cascode_p vdd vdd shadow_p w=1 l=0.6 nf=1
-xsn4 xdut.xbody.xbias.cascode_p xdut.xbody.gate_n 0 0 shadow_n w=4 l=1 nf=2
-xsp5 xdut.xbody.xbias.feed1 xdut.xbody.xbias.gate_p vdd vdd shadow_p w=185 l=0.5 nf=37
-xsp5c xdut.xbody.vg1 xdut.xbody.xbias.cascode_p xdut.xbody.xbias.feed1 vdd shadow_p w=185 l=0.5 nf=37
-xs1c xdut.xbody.vg1 xdut.xbody.vg3 xdut.xbody.xbias.drain1 0 shadow_n w=6 nf=1
-xs1r xdut.xbody.xbias.drain1 xdut.xbody.vg1 0 0 shadow_n w=5 nf=1
-xsp6 xdut.xbody.vg3 xdut.xbody.xbias.gate_p vdd vdd shadow_p w=60 l=0.5 nf=12
-xsn7c xdut.xbody.vg5 xdut.xbody.xbias.cascode_n xdut.xbody.xbias.tap5 0 shadow_n w=8 l=0.5 nf=2
-xsn7 xdut.xbody.xbias.tap5 xdut.xbody.gate_n 0 0 shadow_n w=4 l=1 nf=2
-xsn8 xdut.xbody.vbp xdut.xbody.gate_n 0 0 shadow_n w=8 l=1 nf=4
+xsn4 xdut.xbody.xbias.cascode_p xdut.xbody.gate_n 0 0 shadow_n w=12 l=1.5 nf=1
+xsp5 xdut.xbody.xbias.feed1 xdut.xbody.xbias.gate_p vdd vdd shadow_p w=920 l=1 nf=46
+xsp5c xdut.xbody.vg1 xdut.xbody.xbias.cascode_p xdut.xbody.xbias.feed1 vdd shadow_p w=460 l=0.5 nf=23
+xs1c xdut.xbody.vg1 xdut.xbody.vg3 xdut.xbody.xbias.drain1 0 shadow_n w=14.4 nf=1
+xs1r xdut.xbody.xbias.drain1 xdut.xbody.vg1 0 0 shadow_n w=12 nf=1
+xsp6 xdut.xbody.vg3 xdut.xbody.xbias.gate_p vdd vdd shadow_p w=240 l=1 nf=12
+xsn7c xdut.xbody.vg5 xdut.xbody.xbias.cascode_n xdut.xbody.xbias.tap5 0 shadow_n w=32 l=0.5 nf=4
+xsn7 xdut.xbody.xbias.tap5 xdut.xbody.gate_n 0 0 shadow_n w=12 l=1.5 nf=1
+xsn8 xdut.xbody.vbp xdut.xbody.gate_n 0 0 shadow_n w=24 l=1.5 nf=2
 
 .control
 * margin of a device: |vds| - |vdsat|, or 10 V for one that is off in LP

@@ -1,9 +1,10 @@
 # lasmira_bias: cascode constant-gm bias, start-up, replica lines, power-down switches
 #
 # Rows, top down, in one n-well: the mirror row (xmp1, xmp2, their cascodes and every
-# line's mirror device, 118 fingers of one generator device at L 0.5), then the small
-# pfets. In the substrate: the NMOS cascodes, the K array (K K unit K K), the gate_n
-# units, the switches and replicas, the MOS capacitors, and the resistors laid along x.
+# line's mirror device, 82 fingers of one generator device at L 1, then the vg1 cascode
+# at L 0.5), then the small pfets. In the substrate: the NMOS cascodes, the K array (eight
+# K units, the unit, eight K units), the gate_n units, the switches and replicas, the MOS
+# capacitors, and the resistors laid along x.
 # Gate contacts are on top only: gate lines run above each row in metal1, and source and
 # drain strips run down in metal1 to metal2 bands below the row, or to the tap strip
 # under it for a supply. Metal3 drops carry a net from its bands and lines to its own
@@ -323,27 +324,18 @@ proc hmax {plan} {
 
 # ---- drops and lanes ----
 # A drop joins a band (m2) or a line (m1) at x, y to metal3; every drop of a net then
-# rises or falls to the net's metal4 lane.
-proc drop {net layer x y} {
+# rises or falls to the net's metal4 lane. On a long line the drop keeps to the line's
+# height, and on a short one its metal1 reaches past the via in y, as via.5a asks.
+proc drop {net layer x y short} {
     global drops
     if {$layer eq "m1"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        set reach [expr {$short ? 0.16 : 0.15}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - $reach}] [expr {$x + 0.13}] [expr {$y + $reach}]
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     lappend drops($net) [list $x $y]
-}
-
-# drop on a band or line {x1 x2 y1 y2} at the fraction f of its length (or at x)
-proc on {box f} {
-    lassign $box x1 x2 y1 y2
-    return [list [expr {$x1 + 0.3 + $f * ($x2 - $x1 - 0.6)}] [expr {($y1 + $y2) / 2.0}]]
-}
-proc at {box x} {
-    lassign $box x1 x2 y1 y2
-    if {$x < $x1 || $x > $x2} { error "x $x off {$box}" }
-    return [list $x [expr {($y1 + $y2) / 2.0}]]
 }
 
 # lanes: {net y} ...; a net without a lane has its drops on one x, joined straight.
@@ -397,45 +389,42 @@ drc off
 
 set left 2.0                   ;# rows start here, ring at 0 to 0.6
 
-# mirror row: mirror, cascodes and every line's mirror device, L 0.5, 5 um fingers
+# mirror row: mirror, cascodes and every line's mirror device, L 1, 20 um fingers; the
+# vg1 cascode at L 0.5 beside it
 set mirror [concat \
     [abba 4 {gate_p vdd left_p} {cascode_p left_p gate_n}] \
     [abba 4 {gate_p vdd right_p} {cascode_p right_p gate_p}] \
-    [lrepeat 12 {gate_p vdd vg3}] [lrepeat 16 {gate_p vdd vlo}] \
-    [abba 37 {gate_p vdd feed1} {cascode_p feed1 vg1}]]
-set plan_p1 [plan p [list {dummy 5 0.5 vdd {vdd vdd}} [list mirror 5 0.5 {*}[chain $mirror]] \
-    {dummy 5 0.5 vdd {vdd vdd}}] $left 0.27]
+    [lrepeat 12 {gate_p vdd vg3}] [lrepeat 8 {gate_p vdd vlo}] [lrepeat 46 {gate_p vdd feed1}]]
+set plan_p1 [plan p [list {dummy 20 1 vdd {vdd vdd}} [list mirror 20 1 {*}[chain $mirror]] \
+    {dummy 20 1 vdd {vdd vdd}} [list xmp5c 20 0.5 {*}[chain [lrepeat 23 {cascode_p feed1 vg1}]]]] \
+    $left 0.27]
 
 # small pfets; the gate nets of a group share one line
 set plan_p2 [plan p {
-    {xmp4 2 0.6 cascode_p {cascode_p vdd}} {xmp3 1 0.6 cascode_p {vdd cascode_n}}
+    {xmp4 4 0.6 cascode_p {cascode_p vdd}} {xmp3 1 0.6 cascode_p {vdd cascode_n}}
     {xpdgp 1 0.15 en {gate_p vdd}} {xpdcp 1 0.15 en {vdd cascode_p}}
     {xms1 0.42 4 pd {vdd start}}
     {xpdlo 2 0.15 en {vdd vlo}} {xpdbp 2 0.15 en {vdd vbp}}
-    {xm9r 5.25 0.35 vbp {vdd vbp}} {xcb 10 10 vbp {vdd vdd}}
+    {xm9r 5.25 0.35 {vbp vbp} {vdd vbp vdd}} {xcb 10 10 vbp {vdd vdd}}
     {xmsip 1 0.15 start {vdd hold}} {xms4 2 0.15 hold {vdd vlo}}} $left 3.0]
 
 # NMOS cascodes, L 0.5
-set plan_n1 [plan n {
-    {dummy 4 0.5 vss {vss vss}}
-    {xmn1c 4 0.5 {cascode_n cascode_n} {left_n gate_n left_n}}
-    {xmn2c 4 0.5 {cascode_n cascode_n} {right_n gate_p right_n}}
-    {xmn7c 4 0.5 {cascode_n cascode_n} {tap5 vg5 tap5}}
-    {dummy 4 0.5 vss {vss vss}}} $left 3.0]
+set plan_n1 [plan n [list {dummy 8 0.5 vss {vss vss}} \
+    [list xmn1c 8 0.5 [lrepeat 4 cascode_n] {left_n gate_n left_n gate_n left_n}] \
+    [list xmn2c 8 0.5 [lrepeat 4 cascode_n] {right_n gate_p right_n gate_p right_n}] \
+    [list xmn7c 8 0.5 [lrepeat 4 cascode_n] {tap5 vg5 tap5 vg5 tap5}] \
+    {dummy 8 0.5 vss {vss vss}}] $left 3.0]
 
-# the K array and its unit, common-centroid: K K unit K K
-set plan_n2 [plan n {
-    {dummy 2 1 vss {vss vss}}
-    {k12 2 1 {gate_k gate_k gate_k gate_k} {degen right_n degen right_n degen}}
-    {unit 2 1 {gate_n gate_n} {vss left_n vss}}
-    {k34 2 1 {gate_k gate_k gate_k gate_k} {degen right_n degen right_n degen}}
-    {dummy 2 1 vss {vss vss}}} $left 0.27]
+# the K array and its unit, common-centroid: eight K units, the unit, eight K units
+set k_half [list [lrepeat 8 gate_k] [concat {*}[lrepeat 4 {degen right_n}] degen]]
+set plan_n2 [plan n [list {dummy 12 1.5 vss {vss vss}} [concat k_left 12 1.5 $k_half] \
+    {unit 12 1.5 gate_n {vss left_n}} [concat k_right 12 1.5 $k_half] \
+    {dummy 12 1.5 vss {vss vss}}] $left 0.27]
 
 # gate_n units of the lines and the start-up release
-set units [concat [lrepeat 2 {gate_n vss cascode_p}] [lrepeat 2 {gate_n vss tap5}] \
-               [lrepeat 4 {gate_n vss vbp}]]
-set plan_n3 [plan n [list {dummy 2 1 vss {vss vss}} [list units 2 1 {*}[chain $units]] \
-    {xms2 4 1 gate_n {vss start}} {dummy 2 1 vss {vss vss}}] $left 0.27]
+set units [list {gate_n vss cascode_p} {gate_n vss vbp} {gate_n vss vbp} {gate_n vss tap5}]
+set plan_n3 [plan n [list {dummy 12 1.5 vss {vss vss}} [list units 12 1.5 {*}[chain $units]] \
+    {dummy 12 1.5 vss {vss vss}} {xms2 4 1 gate_n {vss start}}] $left 0.27]
 
 # switches and replicas; switch_gate and injector_gate are the two gates joined below
 set plan_n4 [plan n {
@@ -444,9 +433,9 @@ set plan_n4 [plan n {
     {xpdst 1 0.15 switch_gate {vss start}}
     {xpdqa 5 0.15 en {vss foot_quad}} {xpdqb 5 0.15 en {foot_quad vss}}
     {xms3 1 0.5 injector_gate {gate_n vdd}}
-    {xm3r 1 0.15 vg3 {source3 vg3}} {xm1c 6 0.15 vg3 {vg1 drain1}}
-    {xm1r 5 0.15 vg1 {drain1 vss}} {xswr 2.5 0.15 vlo {vlo source_quad}}
-    {xmn3 1 2.2 cascode_n {cascode_n vss}} {xmsin 1 0.15 start {hold vss}}} $left 3.0]
+    {xm3r 2 0.15 vg3 {source3 vg3}} {xm1c 14.4 0.15 vg3 {vg1 drain1}}
+    {xm1r 12 0.15 vg1 {drain1 vss}} {xswr 2.5 0.15 vlo {vlo source_quad}}
+    {xmn3 1 2 cascode_n {cascode_n vss}} {xmsin 1 0.15 start {hold vss}}} $left 3.0]
 
 # MOS capacitors on the replica outputs
 set plan_n5 [plan n {
@@ -485,6 +474,8 @@ proc resistor {name w l nx x y} {
 proc contact {x y} {
     rect m1 [expr {$x - 1.0}] [expr {$y - 0.6}] [expr {$x + 1.0}] [expr {$y + 0.6}]
 }
+# a drop's reach on a resistor's contact
+proc resistor_end {x y} { list [expr {$x - 0.8}] [expr {$x + 0.8}] $y $y }
 set res_pitch 1.89             ;# the generator's, nx 3
 set yq 2.6
 set yt [expr {$yq + 0.705 + 2.0 + $res_pitch + 0.705}]
@@ -496,9 +487,9 @@ select cell xrhold
 rotate 180
 select clear
 lassign [resistor xrq 1.41 85 1 $left $yq] xq1 xq2 xq_end
-lassign [resistor xrt 1.41 17.8 3 $left $yt] xt1 xt2 xt_end
-lassign [resistor xry 1.41 25.8 1 [expr {$xt_end + 2.0}] $yt] xy1 xy2 xy_end
-lassign [resistor xr5 1.41 24.4 1 [expr {$xy_end + 2.0}] $yt] x51 x52 x5_end
+lassign [resistor xrt 1.41 13.5 3 $left $yt] xt1 xt2 xt_end
+lassign [resistor xry 1.41 12.9 1 [expr {$xt_end + 2.0}] $yt] xy1 xy2 xy_end
+lassign [resistor xr5 1.41 11.6 1 [expr {$xy_end + 2.0}] $yt] x51 x52 x5_end
 set ring_bottom [expr {$yh - 0.175 - 1.295 - 0.6}]
 set tap_r [expr {$yt + $res_pitch + 0.705 + 1.6}]
 
@@ -564,21 +555,21 @@ proc extend {plan level line x1 x2} {
 }
 
 set gate_p_p1 [gateline $row_p1 {gate_p 0 *}]
-set cascode_p_p1 [extend $row_p1 1 [gateline $row_p1 {cascode_p 1 *}] 2.7 5.0]
+set cascode_p_p1 [gateline $row_p1 {cascode_p 1 *}]
 set cascode_p_p2 [gateline $row_p2 {cascode_p 0 {xmp4 xmp3}}]
 set en_p2 [gateline $row_p2 {en 0 {xpdgp xpdcp}}]
 set pd_p2 [gateline $row_p2 {pd 0 xms1}]
 set en_lo_p2 [gateline $row_p2 {en 0 {xpdlo xpdbp}}]
 set vbp_p2 [gateline $row_p2 {vbp 0 {xm9r xcb}}]
 set start_p2 [gateline $row_p2 {start 0 xmsip}]
-set hold_p2 [extend $row_p2 0 [gateline $row_p2 {hold 0 xms4}] 51.7 54.5]
+set hold_p2 [gateline $row_p2 {hold 0 xms4}]
 set cascode_n_n1 [gateline $row_n1 {cascode_n 0 *}]
 set gate_k_n2 [gateline $row_n2 {gate_k 0 *}]
-set gate_n_n2 [extend $row_n2 1 [gateline $row_n2 {gate_n 1 *}] 6.7 10.5]
+set gate_n_n2 [gateline $row_n2 {gate_n 1 *}]
 set gate_n_n3 [gateline $row_n3 {gate_n 0 *}]
 set vg3_n4 [gateline $row_n4 {vg3 0 *}]
 set vg1_n4 [gateline $row_n4 {vg1 0 *}]
-set vlo_n4 [extend $row_n4 0 [gateline $row_n4 {vlo 0 *}] 43.4 44.1]
+set vlo_n4 [gateline $row_n4 {vlo 0 *}]
 set cascode_n_n4 [gateline $row_n4 {cascode_n 0 *}]
 set inverter_n4 [gateline $row_n4 {start 0 xmsin}]
 set vg1_n5 [gateline $row_n5 {vg1 0 *}]
@@ -603,73 +594,194 @@ rect m1 [expr {$injector_x + 0.7}] [lindex $vss_n4 2] [expr {$injector_x + 1.2}]
 tie $row_n4 $switch_pad [dict get {pd 0 en 1} $start_switch_gate]
 tie $row_n4 $injector_pad [dict get {start 0 vss 1} $injector_gate]
 
-# bands, some carried on to their drops
+# bands
 set bands_p1 [bands $row_p1 $levels_p1 vdd [expr {$tap_p1 + 0.6}]]
-set bands_p2 [bands $row_p2 $levels_p2 vdd [expr {$ring_n_bottom + 0.6}] \
-    {cascode_n {7.0 9.9} gate_p {10.3 12.1} start {22.0 23.9} hold {50.7 52.3}}]
-set bands_n1 [bands $row_n1 $levels_n1 vss [expr {$tap_n1 + 0.6}] \
-    {left_n {5.3 8.0} right_n {10.8 13.3} vg5 {16.5 20.0}}]
-set bands_n2 [bands $row_n2 $levels_n2 vss [expr {$tap_n2 + 0.6}] {left_n {5.3 11.2}}]
-set bands_n3 [bands $row_n3 $levels_n3 vss [expr {$tap_n3 + 0.6}] \
-    {cascode_p {2.7 5.5} tap5 {7.6 8.75}}]
-set bands_n4 [bands $row_n4 $levels_n4 vss [expr {$tap_n4 + 0.6}] \
-    {start {15.9 17.7} vg1 {9.8 40.3} vg3 {13.5 33.8} vlo {43.3 44.0} \
-     source_quad {43.7 45.5} cascode_n {6.1 48.3} hold {51.7 53.3}}]
+set bands_p2 [bands $row_p2 $levels_p2 vdd [expr {$ring_n_bottom + 0.6}]]
+set bands_n1 [bands $row_n1 $levels_n1 vss [expr {$tap_n1 + 0.6}]]
+set bands_n2 [bands $row_n2 $levels_n2 vss [expr {$tap_n2 + 0.6}]]
+set bands_n3 [bands $row_n3 $levels_n3 vss [expr {$tap_n3 + 0.6}]]
+set bands_n4 [bands $row_n4 $levels_n4 vss [expr {$tap_n4 + 0.6}]]
 set bands_n5 [bands $row_n5 $levels_n5 vss [expr {$tap_r + 0.6}]]
 
 # ---- drops ----
-proc put {net layer box x} { drop $net $layer {*}[at $box $x] }
-foreach {net layer box x} [list \
-    gate_n m2 [dict get $bands_p1 gate_n] 7.01  gate_n m2 [dict get $bands_n1 gate_n] 7.01 \
-    gate_n m1 $gate_n_n2 7.01  gate_n m1 $gate_n_n3 7.01  gate_n m2 [dict get $bands_n4 gate_n] 7.01 \
-    gate_k m1 $gate_k_n2 17.4 \
-    gate_p m1 $gate_p_p1 11.88  gate_p m2 [dict get $bands_p1 gate_p] 11.88 \
-    gate_p m2 [dict get $bands_p2 gate_p] 11.88  gate_p m2 [dict get $bands_n1 gate_p] 11.88 \
-    cascode_p m1 $cascode_p_p1 3.0  cascode_p m1 $cascode_p_p2 3.0 \
-    cascode_p m2 [dict get $bands_p2 cascode_p] 3.0  cascode_p m2 [dict get $bands_n3 cascode_p] 3.0 \
-    cascode_n m2 [dict get $bands_p2 cascode_n] 9.6  cascode_n m1 $cascode_n_n1 9.6 \
-    cascode_n m2 [dict get $bands_n4 cascode_n] 9.6 \
-    cascode_n:diode m1 $cascode_n_n4 48.0  cascode_n:diode m2 [dict get $bands_n4 cascode_n] 48.0 \
-    left_n m2 [dict get $bands_n1 left_n] 5.6  left_n m2 [dict get $bands_n2 left_n] 5.6 \
-    right_n m2 [dict get $bands_n1 right_n] 13.0  right_n m2 [dict get $bands_n2 right_n] 13.0 \
-    degen m2 [dict get $bands_n2 degen] 4.2  degen m1 [list 2.0 4.5 $yt $yt] 4.2 \
-    tap5 m2 [dict get $bands_n1 tap5] 16.0  tap5 m2 [dict get $bands_n3 tap5] 8.45 \
-    vg5 m2 [dict get $bands_n1 vg5] 19.7  vg5 m1 $vg5_n5 47.0  vg5 m1 [list $x52 $x52 $yt $yt] $x52 \
-    start m2 [dict get $bands_n3 start] 16.16  start m2 [dict get $bands_n4 start] 16.16 \
-    start m2 [dict get $bands_p2 start] 23.6  start m1 $start_n4 [expr {$injector_x - 1.05}] \
-    vg1 m2 [dict get $bands_p1 vg1] 40.015  vg1 m1 $vg1_n4 40.015  vg1 m2 [dict get $bands_n4 vg1] 40.015 \
-    vg1:caps m2 [dict get $bands_n4 vg1] 11.0  vg1:caps m1 $vg1_n5 11.0 \
-    vg3 m1 $vg3_n4 33.5  vg3 m2 [dict get $bands_n4 vg3] 33.5  vg3 m1 $vg3_n5 33.5 \
-    vg3 m1 [list $x51 $x51 $yt $yt] $x51 \
-    vg3:mirror m2 [dict get $bands_p1 vg3] 21.0  vg3:mirror m2 [dict get $bands_n4 vg3] 21.0 \
-    vlo m2 [dict get $bands_p1 vlo] 26.4  vlo m2 [dict get $bands_p2 vlo] 26.0 \
-    vlo m1 $vlo_n4 43.745  vlo m2 [dict get $bands_n4 vlo] 43.745  vlo m1 $vlo_n5 54.0 \
-    vbp m2 [dict get $bands_p2 vbp] 33.5  vbp m1 $vbp_p2 33.5  vbp m2 [dict get $bands_n3 vbp] 11.5 \
-    en m1 $en_p2 14.0  en m1 $en_lo_p2 28.6  en m1 $en_n4 14.0 \
-    pd m1 $pd_p2 18.5  pd m1 $pd_n4 18.5 \
-    vdd m2 [dict get $bands_n4 vdd] 29.04  vdd m1 [list 0 $cell_right [expr {$ring_n_bottom + 0.3}] [expr {$ring_n_bottom + 0.3}]] 29.04 \
-    vlo m1 [list $xh_drop $xh_drop $yh $yh] $xh_drop \
-    foot_quad m2 [dict get $bands_n4 foot_quad] 23.6  foot_quad m1 [list $xq2 $xq2 $yq $yq] $xq2 \
-    source_quad m2 [dict get $bands_n4 source_quad] 45.2  source_quad m1 [list $xq1 $xq1 $yq $yq] $xq1 \
-    source3 m2 [dict get $bands_n4 source3] 32.34  source3 m1 [list $xy1 $xy1 $yt $yt] $xy1 \
-    start m1 $start_p2 50.735  start m1 $inverter_n4 53.255 \
-    hold m2 [dict get $bands_n4 hold] 52.0  hold m2 [dict get $bands_p2 hold] 52.0  hold m1 $hold_p2 52.0] {
-    put $net $layer $box $x
+# Each drop lands on one of its net's bands (m2) or gate lines (m1), and its metal3 runs
+# to the net's metal4 lane. A drop takes the first x along its band or line whose metal3
+# clears every other net's; a band with no such x is carried on, clear of its row's
+# other bands.
+set requests [list \
+    gate_n m2 [dict get $bands_p1 gate_n]  gate_n m2 [dict get $bands_n1 gate_n] \
+    gate_n m1 $gate_n_n2  gate_n m1 $gate_n_n3  gate_n m2 [dict get $bands_n4 gate_n] \
+    gate_k m1 $gate_k_n2 \
+    gate_p m1 $gate_p_p1  gate_p m2 [dict get $bands_p1 gate_p] \
+    gate_p m2 [dict get $bands_p2 gate_p]  gate_p m2 [dict get $bands_n1 gate_p] \
+    cascode_p m1 $cascode_p_p1  cascode_p m1 $cascode_p_p2 \
+    cascode_p m2 [dict get $bands_p2 cascode_p]  cascode_p m2 [dict get $bands_n3 cascode_p] \
+    cascode_n m2 [dict get $bands_p2 cascode_n]  cascode_n m1 $cascode_n_n1 \
+    cascode_n m2 [dict get $bands_n4 cascode_n]  cascode_n m1 $cascode_n_n4 \
+    left_n m2 [dict get $bands_n1 left_n]  left_n m2 [dict get $bands_n2 left_n] \
+    right_n m2 [dict get $bands_n1 right_n]  right_n m2 [dict get $bands_n2 right_n] \
+    degen m2 [dict get $bands_n2 degen]  degen m1 [list [expr {$xt1 - 0.8}] [expr {$xt1 + 1.3}] $yt $yt] \
+    tap5 m2 [dict get $bands_n1 tap5]  tap5 m2 [dict get $bands_n3 tap5] \
+    vg5 m2 [dict get $bands_n1 vg5]  vg5 m1 $vg5_n5  vg5 m1 [resistor_end $x52 $yt] \
+    start m2 [dict get $bands_n3 start]  start m2 [dict get $bands_n4 start] \
+    start m2 [dict get $bands_p2 start]  start m1 $start_n4 \
+    start m1 $start_p2  start m1 $inverter_n4 \
+    vg1 m2 [dict get $bands_p1 vg1]  vg1 m1 $vg1_n4  vg1 m2 [dict get $bands_n4 vg1]  vg1 m1 $vg1_n5 \
+    vg3 m1 $vg3_n4  vg3 m2 [dict get $bands_n4 vg3]  vg3 m1 $vg3_n5 \
+    vg3 m1 [resistor_end $x51 $yt]  vg3 m2 [dict get $bands_p1 vg3] \
+    vlo m2 [dict get $bands_p1 vlo]  vlo m2 [dict get $bands_p2 vlo] \
+    vlo m1 $vlo_n4  vlo m2 [dict get $bands_n4 vlo]  vlo m1 $vlo_n5 \
+    vlo m1 [list [expr {$xh_drop - 0.2}] [expr {$xh_drop + 0.2}] $yh $yh] \
+    vbp m2 [dict get $bands_p2 vbp]  vbp m1 $vbp_p2  vbp m2 [dict get $bands_n3 vbp] \
+    en m1 $en_p2  en m1 $en_lo_p2  en m1 $en_n4 \
+    pd m1 $pd_p2  pd m1 $pd_n4 \
+    vdd m2 [dict get $bands_n4 vdd] \
+    vdd m1 [list 2.0 [expr {$cell_right - 1.0}] [expr {$ring_n_bottom + 0.3}] [expr {$ring_n_bottom + 0.3}]] \
+    foot_quad m2 [dict get $bands_n4 foot_quad]  foot_quad m1 [resistor_end $xq2 $yq] \
+    source_quad m2 [dict get $bands_n4 source_quad]  source_quad m1 [resistor_end $xq1 $yq] \
+    source3 m2 [dict get $bands_n4 source3]  source3 m1 [resistor_end $xy1 $yt] \
+    hold m2 [dict get $bands_n4 hold]  hold m2 [dict get $bands_p2 hold]  hold m1 $hold_p2]
+
+# every m2 band, for carrying one on
+set m2_bands {}
+foreach bands [list $bands_p1 $bands_p2 $bands_n1 $bands_n2 $bands_n3 $bands_n4 $bands_n5] {
+    foreach {net band} $bands { lappend m2_bands [list $net {*}$band] }
+}
+
+# lanes: each near the mean height of its drops, 1.2 apart
+proc lane_heights {requests bottom top} {
+    set sums {}
+    foreach {net layer box} $requests {
+        lassign $box x1 x2 y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        if {[dict exists $sums $net]} {
+            lassign [dict get $sums $net] sum count
+            dict set sums $net [list [expr {$sum + $y}] [expr {$count + 1}]]
+        } else {
+            dict set sums $net [list $y 1]
+        }
+    }
+    set means {}
+    foreach {net pair} $sums { lassign $pair sum count; lappend means [list $net [expr {$sum / $count}]] }
+    set means [lsort -real -index 1 $means]
+    set ys {}; set last [expr {$bottom - 1.2}]
+    foreach pair $means {
+        set y [expr {max([lindex $pair 1], $last + 1.2)}]
+        lappend ys $y; set last $y
+    }
+    set over [expr {[lindex $ys end] - $top}]
+    if {$over > 0} {
+        set next [expr {$top + 1.2}]
+        for {set i [expr {[llength $ys] - 1}]} {$i >= 0} {incr i -1} {
+            set y [expr {min([lindex $ys $i], $next - 1.2)}]
+            lset ys $i $y; set next $y
+        }
+        if {[lindex $ys 0] < $bottom} { error "[llength $ys] lanes do not fit" }
+    }
+    set lanes {}
+    foreach pair $means y $ys { dict set lanes [lindex $pair 0] [ongrid $y] }
+    return $lanes
+}
+
+proc clear_m3 {net x y lane pieces} {
+    set x1 [expr {$x - 0.3}]; set x2 [expr {$x + 0.3}]
+    set y1 [expr {min($y, $lane) - 0.3}]; set y2 [expr {max($y, $lane) + 0.3}]
+    foreach piece $pieces {
+        lassign $piece other ox1 oy1 ox2 oy2
+        if {$other ne $net && $x1 - 0.35 < $ox2 && $ox1 - 0.35 < $x2 && $y1 - 0.35 < $oy2 && $oy1 - 0.35 < $y2} {
+            return 0
+        }
+        # two via3 of one net on its lane must not crowd
+        set apart [expr {abs($ox1 - $x1)}]
+        if {$other eq $net && $apart > 0.001 && $apart < 0.9} { return 0 }
+    }
+    return 1
+}
+
+proc clear_m2 {bands net x1 x2 y1 y2} {
+    foreach band $bands {
+        lassign $band other ox1 ox2 oy1 oy2
+        if {$other ne $net && $x1 - 0.3 < $ox2 && $ox1 - 0.3 < $x2 && $y1 - 0.15 < $oy2 && $oy1 - 0.15 < $y2} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Drops are placed with the shortest bands and lines first, each tried from its middle
+# outwards. A request that finds no place goes to the front and the placement starts over.
+proc place_drops {order lane_ys cell_right} {
+    global m2_bands
+    set bands $m2_bands
+    set pieces {}; set placed {}
+    foreach request $order {
+        lassign $request net layer box
+        lassign $box x1 x2 y1 y2
+        set y [expr {[ongrid $y1] + ($y2 - $y1) / 2.0}]
+        set lane [dict get $lane_ys $net]
+        set edge [expr {$layer eq "m2" ? 0.2 : 0.16}]
+        set low [expr {max($x1 + $edge, 2.0)}]
+        set high [expr {$x2 - $edge}]
+        if {$low > $high} { set low [expr {($x1 + $x2) / 2.0}]; set high $low }
+        set middle [expr {($low + $high) / 2.0}]
+        set found {}; set carried {}
+        for {set step 0.0} {$step <= ($high - $low) / 2.0 + 0.001} {set step [expr {$step + 0.05}]} {
+            foreach x [list [expr {$middle - $step}] [expr {$middle + $step}]] {
+                if {[clear_m3 $net $x $y $lane $pieces]} { set found $x; break }
+            }
+            if {$found ne {}} break
+        }
+        if {$found eq {} && $layer eq "m2"} {
+            for {set step 0.5} {$step < 20.0} {set step [expr {$step + 0.05}]} {
+                foreach x [list [expr {$x2 - 0.2 + $step}] [expr {$x1 + 0.2 - $step}]] {
+                    if {$x < 2.0 || $x > $cell_right - 1.0} continue
+                    set a [expr {min($x1, $x - 0.2)}]; set b [expr {max($x2, $x + 0.2)}]
+                    if {[clear_m3 $net $x $y $lane $pieces] && [clear_m2 $bands $net $a $b $y1 $y2]} {
+                        set carried [list $a $y1 $b $y2]
+                        lappend bands [list $net $a $b $y1 $y2]
+                        set found $x; break
+                    }
+                }
+                if {$found ne {}} break
+            }
+        }
+        if {$found eq {}} { return [list failed $request] }
+        set found [ongrid $found]
+        lappend placed [list $net $layer $found $y $carried [expr {$x2 - $x1 < 1.0}]]
+        lappend pieces [list $net [expr {$found - 0.3}] [expr {min($y, $lane) - 0.3}] \
+                            [expr {$found + 0.3}] [expr {max($y, $lane) + 0.3}]]
+    }
+    return [list placed $placed]
+}
+
+set lane_ys [lane_heights $requests 1.5 [expr {$cell_top - 1.5}]]
+set ordered {}
+foreach {net layer box} $requests {
+    lappend ordered [list $net $layer $box [expr {[lindex $box 1] - [lindex $box 0]}]]
+}
+set ordered [lsort -real -index 3 $ordered]
+for {set attempt 0} {1} {incr attempt} {
+    lassign [place_drops $ordered $lane_ys $cell_right] outcome result
+    if {$outcome eq "placed"} break
+    if {$attempt > 60} { error "no drop for [lrange $result 0 1] [lindex $result 2]" }
+    set ordered [concat [list $result] [lsearch -all -inline -not -exact $ordered $result]]
+}
+foreach drop_placed $result {
+    lassign $drop_placed net layer x y carried short
+    if {[llength $carried]} { rect m2 {*}$carried }
+    drop $net $layer $x $y $short
 }
 
 # ---- lanes ----
 set ports {gate_n gate_k vg1 vg3 vg5 vbp vlo en pd}
-lanes {source_quad 3.6 foot_quad 4.8 source3 9.3 vg3 10.5 vlo 30.0 start 33.0
-       pd 35.38 vbp 39.0 tap5 40.0 gate_n 42.92 gate_k 49.11 vg1 50.5 vg5 53.0 en 73.08} \
-    $cell_right $ports
+lanes $lane_ys $cell_right $ports
 
 # ---- labels ----
 # ports, in the schematic's order, the signals on their lanes at the right edge
-set lane_y {gate_n 42.92 gate_k 49.11 vg1 50.5 vg3 10.5 vg5 53.0 vbp 39.0 vlo 30.0 en 73.08 pd 35.38}
 pin vdd m1 0.3 [expr {($ring_n_bottom + $ring_n_top) / 2.0}]
 pin vss m1 0.3 [expr {$tap_r / 2.0}]
 foreach net {en pd gate_n gate_k vg1 vg3 vg5 vbp vlo} {
-    pin $net m4 [expr {$cell_right - 0.3}] [dict get $lane_y $net]
+    pin $net m4 [expr {$cell_right - 0.3}] [dict get $lane_ys $net]
 }
 # inner nets that benches read, each on a band of its own
 foreach {net bands} [list gate_p $bands_p1 left_p $bands_p1 right_p $bands_p1 feed1 $bands_p1 \

@@ -86,11 +86,11 @@ xmp6 vg3 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6 
 * M3 replica near M3's current density. 2 um keeps its threshold mismatch near 2% of v2,
 * at 44 uA more than a 1 um copy
 xm3r vg3 vg3 source3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* source3 sets v2: about 0.29 V at tt, tracking Vov as I R does
-xry source3 vss vss sky130_fd_pr__res_high_po w=2.85 l=25.8
+* source3 sets v2: about 0.30 V at tt, tracking Vov as I R does
+xry source3 vss vss sky130_fd_pr__res_high_po w=1.41 l=12.9
 * vg5 offset, one unit through 3 kohm: 0.13 V at tt. The trim for the cubic null is
-* this length (about 5 mV per um)
-xr5 vg3 vg5 vss sky130_fd_pr__res_high_po w=2.85 l=24.4
+* this length (about 10 mV per um)
+xr5 vg3 vg5 vss sky130_fd_pr__res_high_po w=1.41 l=11.6
 * offset sink, one unit, cascoded
 xmn7c vg5 cascode_n tap5 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xmn7 tap5 gate_n vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

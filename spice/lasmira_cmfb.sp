@@ -1,4 +1,74 @@
-* stub
+* lasmira_cmfb: IF common-mode loop on M10a's gates
+
 .subckt lasmira_cmfb ifp ifn vbpa vbp en pd vdd vss
-rtie vbpa vbp 1
+
+* sense, 67 kohm a side in four units: under 0.5% of RL's noise, 6 uA off each IF node
+xrsp1 ifp sensep1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrsp2 sensep1 sensep2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrsp3 sensep2 sensep3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrsp4 sensep3 sense vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrsn1 ifn sensen1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrsn2 sensen1 sensen2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrsn3 sensen2 sensen3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrsn4 sensen3 sense vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+
+* Across each sense string, against the pair's gate capacitance on sense: with 72 fF on
+* sense alone the node's pole sat near 90 MHz, 15 degrees at the crossing
+xcsp ifp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn ifn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* level shift to 2/3 of the IF level, so the pair's drains can sit as low as vbpa
+xrb1 sense shift1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrb2 shift1 shift2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrb3 shift2 shift3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrb4 shift3 sense_foot vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+
+* Reference: the same 2/3 of vdd less the drop of one bias unit through four resistor
+* units. Current and resistor follow the quad's current and RL over the corners, so the
+* IF level tracks the drop the stack was sized for
+xrr1 vdd top1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr3 top2 top3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr4 top3 ref vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr5 ref bottom1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr6 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr7 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr8 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr9 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr10 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr11 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr12 bottom7 ref_foot vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+
+* bias: half the bleeder replica xm9r at its length, 22 uA at tt, into three units
+xmb line vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.35 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
+xmd1 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmd2 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmd3 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* reference sink, one unit
+xmr ref line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* tail, two units; W/L 8 keeps its Vdsat near 0.1 V
+xmt1 tail line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmt2 tail line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* pair in weak inversion, L 2 for its offset
+xm1 mirror sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm2 vbpa ref tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Mirror load at about the current density of M10a, so the diode's drain sits near vbpa
+* and the two drains of the pair see the same Vds. A load from vbp would add the
+* mismatch of two copies to the offset
+xmp1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmp2 vbpa mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* The loop's dominant pole with M10a's gates, from vdd as they are: 0.4 pF takes the
+* crossing down about a third, under the IF node's common-mode pole
+xcc vdd vbpa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* power-down: M10a, the mirror and the bias line off, both dividers open
+xpdo vbpa en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdm mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdl line pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpds sense_foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdr ref_foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends lasmira_cmfb

@@ -1,4 +1,4 @@
-* headroom: smallest Vds - Vdsat in the signal path, at the LO crossing and at the LO peak
+* headroom: smallest Vds - Vdsat in the signal path and the IF common-mode loop, at the LO crossing and at the LO peak
 .include benches/fixtures.sp
 .include spice/lasmira.sp
 
@@ -90,6 +90,15 @@ xsn7c xdut.xbody.vg5 xdut.xbody.xbias.cascode_n xdut.xbody.xbias.tap5 0 shadow_n
 xsn7 xdut.xbody.xbias.tap5 xdut.xbody.gate_n 0 0 shadow_n w=4 l=1 nf=2
 xsn8 xdut.xbody.vbp xdut.xbody.gate_n 0 0 shadow_n w=8 l=1 nf=4
 
+* sizes as in spice/lasmira_cmfb.sp, on its labelled inner nets; the diodes are left out
+xscopy xdut.xbody.xcmfb.line xdut.xbody.vbp vdd vdd shadow_p w=2.625 nf=1
+xssink xdut.xbody.xcmfb.ref xdut.xbody.xcmfb.line 0 0 shadow_n w=8 l=1 nf=2
+xstail1 xdut.xbody.xcmfb.tail xdut.xbody.xcmfb.line 0 0 shadow_n w=8 l=1 nf=2
+xstail2 xdut.xbody.xcmfb.tail xdut.xbody.xcmfb.line 0 0 shadow_n w=8 l=1 nf=2
+xssense xdut.xbody.xcmfb.mirror xdut.xbody.xcmfb.sense xdut.xbody.xcmfb.tail 0 shadow_n w=8 l=2 nf=2
+xsref xdut.xbody.vbpa xdut.xbody.xcmfb.ref xdut.xbody.xcmfb.tail 0 shadow_n w=8 l=2 nf=2
+xsload2 xdut.xbody.vbpa xdut.xbody.xcmfb.mirror vdd vdd shadow_p w=4 l=1.6 nf=2
+
 .control
 * margin of a device: |vds| - |vdsat|, or 10 V for one that is off in LP
 define margin(vds, vdsat, on) (abs(vds) - abs(vdsat))*on + 10*(1 - on)
@@ -135,7 +144,22 @@ foreach peak 0 1
   echo "peak $peak: M1a M1b M3 M5 M9a M9b in pairs, then sw1 to sw4, mV"
   let m_mv = 1000*m
   print m_mv
+
+  * common-mode loop
+  let loop = vector(7)
+  let loop[0] = margin(@m.xscopy.xm.msky130_fd_pr__pfet_01v8[vds], @m.xscopy.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+  let loop[1] = margin(@m.xssink.xm.msky130_fd_pr__nfet_01v8[vds], @m.xssink.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+  let loop[2] = margin(@m.xstail1.xm.msky130_fd_pr__nfet_01v8[vds], @m.xstail1.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+  let loop[3] = margin(@m.xstail2.xm.msky130_fd_pr__nfet_01v8[vds], @m.xstail2.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+  let loop[4] = margin(@m.xssense.xm.msky130_fd_pr__nfet_01v8[vds], @m.xssense.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+  let loop[5] = margin(@m.xsref.xm.msky130_fd_pr__nfet_01v8[vds], @m.xsref.xm.msky130_fd_pr__nfet_01v8[vdsat], 1)
+  let loop[6] = margin(@m.xsload2.xm.msky130_fd_pr__pfet_01v8[vds], @m.xsload2.xm.msky130_fd_pr__pfet_01v8[vdsat], 1)
+  echo "peak $peak: loop copy, sink, tail1, tail2, sense, ref, load2, mV"
+  let loop_mv = 1000*loop
+  print loop_mv
   let low = vecmin(m)
+  let loop_low = vecmin(loop)
+  let low = low*(low le loop_low) + loop_low*(low gt loop_low)
   * a dead core would pass, every device off with Vds to spare
   let running = v(xdut.xbody.xbias.degen) gt 10e-3
   let low = low*running - (1 - running)

@@ -40,25 +40,25 @@ xrr11 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
 xrr12 bottom7 ref_foot vss sky130_fd_pr__res_high_po w=0.69 l=33.6
 
 * bias: half the bleeder replica xm9r at its length, 22 uA at tt, into three units
-xmb line vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.35 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
-xmd1 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmd2 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmd3 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmcopy line vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.35 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
+xmdiode1 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmdiode2 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmdiode3 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * reference sink, one unit
-xmr ref line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsink ref line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * tail, two units; W/L 8 keeps its Vdsat near 0.1 V
-xmt1 tail line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmt2 tail line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmtail1 tail line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmtail2 tail line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pair in weak inversion, L 2 for its offset
-xm1 mirror sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm2 vbpa ref tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsense mirror sense tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmref vbpa ref tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Mirror load at about the current density of M10a, so the diode's drain sits near vbpa
 * and the two drains of the pair see the same Vds. A load from vbp would add the
 * mismatch of two copies to the offset
-xmp1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmp2 vbpa mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmload2 vbpa mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.6 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * The loop's dominant pole with M10a's gates, from vdd as they are: 0.4 pF takes the
 * crossing down about a third, under the IF node's common-mode pole

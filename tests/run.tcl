@@ -470,8 +470,8 @@ case kit_sizes {
     }
 }
 
-# The headroom bench reads the drawn gm and quad through shadow devices, which must keep
-# the sizes of the devices they stand for
+# The headroom bench reads the drawn cells and the common-mode loop through shadow devices,
+# which must keep the sizes of the devices they stand for
 proc device_sizes {path} {
     set sizes [dict create]
     foreach entry [device_lines $path] {
@@ -485,7 +485,7 @@ proc device_sizes {path} {
 
 case headroom_shadow_sizes {
     set drawn [dict create]
-    foreach cell {gm quad load bias} {
+    foreach cell {gm quad load bias cmfb} {
         set drawn [dict merge $drawn [device_sizes [file join $root spice lasmira_$cell.sp]]]
     }
     set channel [open [file join $root benches headroom.sp] r]
@@ -507,9 +507,9 @@ case headroom_shadow_sizes {
         incr count
     }
     close $channel
-    # gm 12, quad 4, load 4, bias 21
-    if {$count != 41} {
-        error "$count shadow devices read, expected 41"
+    # gm 12, quad 4, load 4, bias 21, cmfb 7
+    if {$count != 48} {
+        error "$count shadow devices read, expected 48"
     }
 }
 

@@ -2,45 +2,43 @@
 
 .subckt lasmira_cmfb ifp ifn vbpa vbp en pd vdd vss
 
-* sense, 67 kohm a side in four units: under 0.5% of RL's noise, 6 uA off each IF node
-xrsp1 ifp sensep1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrsp2 sensep1 sensep2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrsp3 sensep2 sensep3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrsp4 sensep3 sense vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrsn1 ifn sensen1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrsn2 sensen1 sensen2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrsn3 sensen2 sensen3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrsn4 sensen3 sense vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+* sense, 74 kohm a side in three units: under 0.5% of RL's noise, 4 uA off each IF node
+xrsp1 ifp sensep1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrsp2 sensep1 sensep2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrsp3 sensep2 sense vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrsn1 ifn sensen1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrsn2 sensen1 sensen2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrsn3 sensen2 sense vss sky130_fd_pr__res_high_po w=0.69 l=49.3
 
 * Across each sense string, against the pair's gate capacitance on sense: with 72 fF on
 * sense alone the node's pole sat near 90 MHz, 15 degrees at the crossing
 xcsp ifp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn ifn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* level shift to 2/3 of the IF level, so the pair's drains can sit as low as vbpa
-xrb1 sense shift1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrb2 shift1 shift2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrb3 shift2 shift3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrb4 shift3 sense_foot vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+* level shift to 8/11 of the IF level: the pair's drains sit as low as vbpa, its tail
+* under it needs about 0.12 V
+xrb1 sense shift1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrb2 shift1 shift2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrb3 shift2 shift3 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrb4 shift3 sense_foot vss sky130_fd_pr__res_high_po w=0.69 l=49.3
 
-* Reference: the same 2/3 of vdd less the drop of one bias unit through four resistor
+* Reference: the same 8/11 of vdd less the drop of one bias unit through three resistor
 * units. Current and resistor follow the quad's current and RL over the corners, so the
 * IF level tracks the drop the stack was sized for
-xrr1 vdd top1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr3 top2 top3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr4 top3 ref vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr5 ref bottom1 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr6 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr7 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr8 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr9 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr10 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr11 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.69 l=33.6
-xrr12 bottom7 ref_foot vss sky130_fd_pr__res_high_po w=0.69 l=33.6
+xrr1 vdd top1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr3 top2 ref vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr4 ref bottom1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr5 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr6 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr7 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr8 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr9 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr10 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr11 bottom7 ref_foot vss sky130_fd_pr__res_high_po w=0.69 l=49.3
 
 * bias: half the bleeder replica xm9r at its length, 22 uA at tt, into three units
-xmcopy line vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.625 l=0.35 nf=1 ad=0.761 as=0.761 pd=5.83 ps=5.83
+xmcopy line vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmdiode1 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmdiode2 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmdiode3 line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

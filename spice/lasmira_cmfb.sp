@@ -26,16 +26,10 @@ xrb4 shift3 sense_foot vss sky130_fd_pr__res_high_po w=0.69 l=49.3
 * units. Current and resistor follow the quad's current and RL over the corners, so the
 * IF level tracks the drop the stack was sized for
 xrr1 vdd top1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr2 top1 top2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr3 top2 ref vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr4 ref bottom1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr5 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr6 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr7 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr8 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr9 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr10 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
-xrr11 bottom7 ref_foot vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr2 top1 ref vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr3 ref bottom1 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr4 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.69 l=49.3
+xrr5 bottom2 ref_foot vss sky130_fd_pr__res_high_po w=0.69 l=49.3
 
 * bias: half the bleeder replica xm9r at its length, 22 uA at tt, into three units
 xmcopy line vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=1 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16

@@ -28,19 +28,9 @@ clo vlo 0 5p
 * labelled nets only: the drawn bias is extracted flat and its devices lose their names.
 * The reference current is v(degen) over R_T, so v(degen) stands for it
 save v(vg1) v(vg3) v(vg5) v(vbp) v(vlo) v(gate_n) v(xdut.degen) v(xdut.start)
-* the extracted bias's op fails at some corners by the luck of round-off (gmin and
-* source stepping fail, and the transient op ends dead), so an op that ends dead is
-* taken again at two other gmin
-set forced_mv = 0
-foreach conductance 1e-12 1e-13 1e-11
-  if $forced_mv lt 10
-    option gmin = $conductance
-    op
-    let degen_now = v(xdut.degen)*1e3
-    set forced_mv = "$&degen_now"
-  end
-end
-option gmin = 1e-12
+op
+let degen_now = v(xdut.degen)*1e3
+set forced_mv = "$&degen_now"
 * an op that fell into the dead state would make a dead run look started, so the
 * forced point must hold 10 mV or more on R_T
 setplot const

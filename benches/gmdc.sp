@@ -35,15 +35,7 @@ vlon lon 0 0
 
 .control
 op
-* an op that ends with the core dead is taken again at two other gmin, as in the startup
-* bench; a dead core fails the row below
-foreach conductance 1e-13 1e-11
-  if v(xbias.degen) lt 10e-3
-    option gmin = $conductance
-    op
-  end
-end
-* the sweeps below take their own op, so they keep this gmin, and each must end running
+* a dead core fails the row below, and each sweep, which takes its own op, must end running
 let running = v(xbias.degen) gt 10e-3
 set running = "$&running"
 let i1p = i(vchp)

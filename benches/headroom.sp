@@ -103,14 +103,8 @@ foreach peak 0 1
     alter vpeakn dc = -0.669
   end
   op
-  * an op that ends with the core dead is taken again at two other gmin, as in the
-  * startup bench
-  foreach conductance 1e-13 1e-11
-    if v(xdut.xbody.xbias.degen) lt 10e-3
-      option gmin = $conductance
-      op
-    end
-  end
+  let degen_mv = 1000*v(xdut.xbody.xbias.degen)
+  echo "peak $peak: degen $&degen_mv mV"
   if $peak eq 0
     set cross_plot = "$curplot"
   end
@@ -164,8 +158,7 @@ let emf_peak = 2*sqrt(8*1e-3*1e-2*100)/2
 let if_peak = 2/pi*$quad_per_emf*emf_peak*load_ohm
 echo "IF peak a side: $&if_peak V"
 set if_peak = "$&if_peak"
-* each ac takes its own op, at the gmin kept from the loop; one taken again here says
-* whether they ran dead
+* each ac takes its own op; one taken again here says whether they ran dead
 op
 let after = v(xdut.xbody.xbias.degen) gt 10e-3
 set after = "$&after"

@@ -19,31 +19,19 @@ vpd pd 0 0
 .nodeset v(gate_n)=0.8 v(ref_gate_n)=0.8 v(xbias.start)=0 v(xref.start)=0
 
 .control
-* an op that ends with either core dead is taken again at two other gmin, as in the
-* startup bench
-set dead = 1
-foreach conductance 1e-12 1e-13 1e-11
-  if $dead eq 1
-    option gmin = $conductance
-    op
-    let both = (v(xbias.degen) gt 10e-3)*(v(xref.degen) gt 10e-3)
-    if both
-      set dead = 0
-    end
-  end
-end
-* the ac takes its own op, so it keeps the gmin at which this one ran; an op taken again
-* after it says whether it ran dead
+op
+* the ac takes its own op; an op taken again after it says whether it ran dead
 set op_plot = "$curplot"
 * the broken loop must sit at the cell's own working point
 let error = 1000*abs(v(gate_n) - v(ref_gate_n))
 let degen_mv = 1000*v(xbias.degen)
+let ref_degen_mv = 1000*v(xref.degen)
 * kept in the const plot, which the ac plot sees
 setplot const
 let dc_error_mv = {$op_plot}.error
 * a dead loop has no gain and would pass: the core holds 66 mV or more on R_T at every
 * corner when it runs
-let running = {$op_plot}.degen_mv gt 10
+let running = ({$op_plot}.degen_mv gt 10)*({$op_plot}.ref_degen_mv gt 10)
 setplot $op_plot
 echo "dc_error_mv = $&dc_error_mv"
 echo "degen_mv = $&degen_mv"

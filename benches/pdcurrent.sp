@@ -18,6 +18,10 @@ xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
 .options interp
+* The project's rshunt (signoff/lasmira.toml) would put 10 pA/V from every node to ground,
+* tens of nA against a row of about 0.1 uA. ngspice cannot turn it off, so it is set out
+* of reach here, and gmin goes back to its default; the parked op needs neither
+.options rshunt=1e30 gmin=1e-12
 * 16 points an LO period: a mean current is judged, not the LO's shape
 .tran {1/flo/16} {tpark+twin} 0 {1/flo/16}
 

@@ -34,19 +34,9 @@ xbb ifp ifn bb_load
 * The reference current is v(degen) over R_T, so v(degen) stands for it
 set saved = ( v(xdut.xbody.vg1) v(xdut.xbody.vg3) v(xdut.xbody.vg5) v(xdut.xbody.vbp) v(xdut.xbody.vlo) v(ifp) v(ifn) v(xdut.xbody.xbias.degen) v(xdut.xbody.gate_n) v(xdut.xbody.xbias.start) )
 save $saved
-* The op of the extracted bias and mode block fails at some corners and seeds by the
-* luck of round-off (gmin and source stepping fail, and the transient op ends in the dead
-* state), so an op that ends dead is taken again at two other gmin
-set forced_mv = 0
-foreach conductance 1e-12 1e-13 1e-11
-  if $forced_mv lt 10
-    option gmin = $conductance
-    op
-    let degen_now = v(xdut.xbody.xbias.degen)*1e3
-    set forced_mv = "$&degen_now"
-  end
-end
-option gmin = 1e-12
+op
+let degen_now = v(xdut.xbody.xbias.degen)*1e3
+set forced_mv = "$&degen_now"
 * kept in the const plot, which both transients see. An op that fell into the dead
 * state would make a dead run look started, so the forced point must hold 10 mV or
 * more on R_T: the core runs 15 to 32 uA through about 4.4 kohm over the corners

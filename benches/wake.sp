@@ -26,19 +26,9 @@ xbb ifp ifn bb_load
 set saved = ( v(xdut.xbody.vg1) v(xdut.xbody.vg3) v(xdut.xbody.vg5) v(xdut.xbody.vbp) v(xdut.xbody.vlo) v(ifp) v(ifn) v(xdut.xbody.xbias.degen) v(xdut.xbody.gate_n) v(xdut.xbody.xbias.start) )
 save $saved
 * forced start, as in the startup bench: 10 mV or more on R_T
-* The op of the extracted bias and mode block fails at some corners and seeds by the
-* luck of round-off (gmin and source stepping fail, and the transient op ends in the dead
-* state), so an op that ends dead is taken again at two other gmin
-set forced_mv = 0
-foreach conductance 1e-12 1e-13 1e-11
-  if $forced_mv lt 10
-    option gmin = $conductance
-    op
-    let degen_now = v(xdut.xbody.xbias.degen)*1e3
-    set forced_mv = "$&degen_now"
-  end
-end
-option gmin = 1e-12
+op
+let degen_now = v(xdut.xbody.xbias.degen)*1e3
+set forced_mv = "$&degen_now"
 setplot const
 let degen_forced = $forced_mv*1e-3
 let forced_ok = degen_forced gt 10e-3

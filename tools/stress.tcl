@@ -268,20 +268,14 @@ proc stress::main {} {
     set runs {hl lp off ramp}
     foreach run $runs {
         set flags [lmap each $runs {expr {$each eq $run ? "run_$each=1" : "run_$each=0"}}]
-        # The op of the extracted bias can end in the dead state by the luck of round-off
-        # (as in benches/startup.sp), and a dead bias would pass here, so a run whose core
-        # is not running at its end (10 mV or more on R_T) is taken again at two other
-        # gmin. Power-down parks the core and is taken once.
-        foreach conductance {1e-12 1e-13 1e-11} {
-            set log [ngspice $folder stress_$run [concat [list ".include $header" \
-                ".include $netlist" ".param [join $flags]" ".options gmin=$conductance" \
-                ".include $deck" ".[save_line $pairs]"] $probe]]
-            set degen [degen_end $log]
-            if {$run eq "off" || $degen >= 10} break
-        }
+        set log [ngspice $folder stress_$run [concat [list ".include $header" \
+            ".include $netlist" ".param [join $flags]" ".include $deck" \
+            ".[save_line $pairs]"] $probe]]
+        set degen [degen_end $log]
         puts "degen_end_${run}_mv = $degen"
+        # a dead bias would pass, every device off; power-down parks the core
         if {$run ne "off" && $degen < 10} {
-            error "stress_$run: the core is not running at the run's end, v(degen) $degen mV at three gmin"
+            error "stress_$run: the core is not running at the run's end, v(degen) $degen mV"
         }
         lassign [worst $log $pairs] peak instant names a b
         set excess [expr {1000 * ($peak - $vdd)}]

@@ -19,9 +19,6 @@ xbb ifp ifn bb_load
 vbreakp sensep ifp dc 0 ac 1
 vbreakn sensen ifn dc 0 ac 1
 
-* 1 pA/V from every node: Newton's start on the whole mixer is marginal at -40 C
-.option rshunt=1e12
-
 .control
 op
 let running = v(xdut.xbias.degen) gt 10e-3

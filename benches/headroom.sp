@@ -52,8 +52,8 @@ xs3p xdut.xbody.op xdut.xbody.vg3 xdut.xbody.xgm.v2p 0 shadow_n w=50 nf=10
 xs3n xdut.xbody.on xdut.xbody.vg3 xdut.xbody.xgm.v2n 0 shadow_n w=50 nf=10
 xs5p vdd xdut.xbody.vg5h xdut.xbody.xgm.v2p 0 shadow_n w=20 nf=4
 xs5n vdd xdut.xbody.vg5h xdut.xbody.xgm.v2n 0 shadow_n w=20 nf=4
-xs9ap xdut.xbody.xgm.v2p xdut.xbody.vbp vdd vdd shadow_p w=40 nf=4
-xs9an xdut.xbody.xgm.v2n xdut.xbody.vbp vdd vdd shadow_p w=40 nf=4
+xs9ap xdut.xbody.xgm.v2p xdut.xbody.vbp vdd vdd shadow_p w=20 nf=2
+xs9an xdut.xbody.xgm.v2n xdut.xbody.vbp vdd vdd shadow_p w=20 nf=2
 xs9bp xdut.xbody.xgm.v2p xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
 xs9bn xdut.xbody.xgm.v2n xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
 xsw1 ifp xdut.xbody.gp xdut.xbody.sp 0 shadow_n w=40 nf=8
@@ -64,8 +64,8 @@ xsw4 ifp xdut.xbody.gn xdut.xbody.sn 0 shadow_n w=40 nf=8
 * sizes as in spice/lasmira_load.sp
 xs10ap ifp xdut.xbody.vbpa vdd vdd shadow_p w=100 nf=10
 xs10an ifn xdut.xbody.vbpa vdd vdd shadow_p w=100 nf=10
-xs10bp ifp xdut.xbody.vbph vdd vdd shadow_p w=60 nf=6
-xs10bn ifn xdut.xbody.vbph vdd vdd shadow_p w=60 nf=6
+xs10bp ifp xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
+xs10bn ifn xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
 
 * sizes as in spice/lasmira_bias.sp, on its labelled inner nets; gate_k is gate_n here
 xsp1 xdut.xbody.xbias.left_p xdut.xbody.xbias.gate_p vdd vdd shadow_p w=80 l=1 nf=4
@@ -91,13 +91,13 @@ xsn7 xdut.xbody.xbias.tap5 xdut.xbody.gate_n 0 0 shadow_n w=12 l=1.5 nf=1
 xsn8 xdut.xbody.vbp xdut.xbody.gate_n 0 0 shadow_n w=24 l=1.5 nf=2
 
 * sizes as in spice/lasmira_cmfb.sp, on its labelled inner nets; the diodes are left out
-xscopy xdut.xbody.xcmfb.line xdut.xbody.vbp vdd vdd shadow_p w=2.625 nf=1
-xssink xdut.xbody.xcmfb.ref xdut.xbody.xcmfb.line 0 0 shadow_n w=8 l=1 nf=2
-xstail1 xdut.xbody.xcmfb.tail xdut.xbody.xcmfb.line 0 0 shadow_n w=8 l=1 nf=2
-xstail2 xdut.xbody.xcmfb.tail xdut.xbody.xcmfb.line 0 0 shadow_n w=8 l=1 nf=2
-xssense xdut.xbody.xcmfb.mirror xdut.xbody.xcmfb.sense xdut.xbody.xcmfb.tail 0 shadow_n w=8 l=2 nf=2
-xsref xdut.xbody.vbpa xdut.xbody.xcmfb.ref xdut.xbody.xcmfb.tail 0 shadow_n w=8 l=2 nf=2
-xsload2 xdut.xbody.vbpa xdut.xbody.xcmfb.mirror vdd vdd shadow_p w=4 l=1.6 nf=2
+xscopy xdut.xbody.xcmfb.line xdut.xbody.vbp vdd vdd shadow_p w=13 l=1 nf=2
+xssink xdut.xbody.xcmfb.ref xdut.xbody.xcmfb.line 0 0 shadow_n w=12 l=1 nf=2
+xstail1 xdut.xbody.xcmfb.tail xdut.xbody.xcmfb.line 0 0 shadow_n w=12 l=1 nf=2
+xstail2 xdut.xbody.xcmfb.tail xdut.xbody.xcmfb.line 0 0 shadow_n w=12 l=1 nf=2
+xssense xdut.xbody.xcmfb.mirror xdut.xbody.xcmfb.sense xdut.xbody.xcmfb.tail 0 shadow_n w=16 l=1 nf=2
+xsref xdut.xbody.vbpa xdut.xbody.xcmfb.ref xdut.xbody.xcmfb.tail 0 shadow_n w=16 l=1 nf=2
+xsload2 xdut.xbody.vbpa xdut.xbody.xcmfb.mirror vdd vdd shadow_p w=8 l=1 nf=2
 
 .control
 * margin of a device: |vds| - |vdsat|, or 10 V for one that is off in LP

@@ -15,9 +15,9 @@ set rln_l 1.6
 # dummy resistors as the nominal RL
 set rld_w 2.85
 set rld_l 1.6
-# M10, w per finger: M10a 100 um, M10b 60 um
+# M10, w per finger: M10a 100 um, M10b 20 um
 set l10 0.35; set w10 10.0
-set nf10a 10; set nf10b 6
+set nf10a 10; set nf10b 2
 set cl_w 22.23
 
 # RL row, left to right, each {net w l}; both ends of a dummy go to the p ring
@@ -273,7 +273,7 @@ proc padfill {placed} {
 }
 
 # source and drain bands, each {net y1 y2} from the row's centre; reach gives x that a
-# band must take in. Returns {net {x1 x2 y1 y2} ...}.
+# band must take in besides its strips. Returns {net {x1 x2 y1 y2} ...}.
 proc bands {placed bands {reach {}}} {
     set y [dict get $placed yc]
     set out {}
@@ -288,7 +288,9 @@ proc bands {placed bands {reach {}}} {
         set left [expr {[lindex $xs 0] - 0.2}]
         set right [expr {[lindex $xs end] + 0.2}]
         if {[dict exists $reach $net]} {
-            lassign [dict get $reach $net] left right
+            lassign [dict get $reach $net] reach_left reach_right
+            set left [expr {min($left, $reach_left)}]
+            set right [expr {max($right, $reach_right)}]
         }
         band $left $right [expr {$y + $y1}] [expr {$y + $y2}]
         lappend out $net [list $left $right [expr {$y + $y1}] [expr {$y + $y2}]]
@@ -355,16 +357,22 @@ foreach placed [list $m10a $m10b] {
 }
 
 # drains at the diffusion's edges, ifp below and ifn above; sources between
-set vdd_reach [list vdd [list [expr {$ntap_left - 0.6}] [expr {$ntap_right + 0.6}]]]
+# The drain bands reach both IF trunks, which stand half an RL pitch either side of the
+# centre: M10b's row of four fingers is narrower than that
+set rl_pitch [expr {[tcl::mathfunc::max {*}[lmap resistor $rl_row { lindex $resistor 1 }]] + 0.48}]
+set trunk_half 0.6
+set trunk_reach [list [expr {$centre - $rl_pitch / 2.0 - $trunk_half - 0.2}] \
+                     [expr {$centre + $rl_pitch / 2.0 + $trunk_half + 0.2}]]
+set band_reach [list vdd [list [expr {$ntap_left - 0.6}] [expr {$ntap_right + 0.6}]] \
+              ifp $trunk_reach ifn $trunk_reach]
 set edge [list [list ifp -$half10 [expr {-0.82 * $half10}]] \
               [list ifn [expr {0.82 * $half10}] $half10] \
               [list vdd [expr {-0.35 * $half10}] [expr {0.35 * $half10}]]]
-set abands [bands $m10a $edge $vdd_reach]
-set bbands [bands $m10b $edge $vdd_reach]
+set abands [bands $m10a $edge $band_reach]
+set bbands [bands $m10b $edge $band_reach]
 
 # RL, one generator cell each; the generator's end pads in metal1 run from l / 2 - 0.025
 # to l / 2 + 2.02 off the resistor's centre
-set rl_pitch [expr {[tcl::mathfunc::max {*}[lmap resistor $rl_row { lindex $resistor 1 }]] + 0.48}]
 # vdd band over the upper end pads that all resistors share
 set rlvdd_y1 [expr {$rl_y + $rl_lmax / 2.0 + 0.175}]
 set rlvdd_y2 [expr {$rl_y + $rl_lmin / 2.0 + 1.82}]
@@ -398,7 +406,6 @@ foreach bands [list $abands $bbands] {
 }
 
 # ifp and ifn: RL's lower end up to metal4, trunks down through both rows to the bottom edge
-set trunk_half 0.6
 foreach net {ifp ifn} {
     set x $rl_x($net)
     lassign $rl_end($net) y1 y2

@@ -53,9 +53,9 @@ xmref vbpa ref tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd
 xmload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmload2 vbpa mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* The loop's dominant pole with M10a's gates, from vdd as they are: 0.4 pF takes the
-* crossing down about a third, under the IF node's common-mode pole
-xcc vdd vbpa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The loop's dominant pole with M10a's gates, from vdd as they are: 0.65 pF holds the
+* crossing under 30 MHz, well under the IF node's common-mode pole
+xcc vdd vbpa sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * power-down: M10a, the mirror and the bias line off, both dividers open
 xpdo vbpa en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -20,8 +20,7 @@ xlo lop lon lo_port flo={flo}
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
-* operating point at the bias loop's working point, as in the startup bench
-.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
+* no nodeset, as in the startup bench
 
 * output on a grid of 32 points an LO period, also the largest step; the lines' levels,
 * averaged over a period, are judged, not the LO's shape

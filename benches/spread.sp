@@ -2,6 +2,7 @@
 .include benches/fixtures.sp
 .include spice/lasmira.sp
 
+.param hl=1
 vdd vdd 0 {vdd}
 vmode mode 0 {hl*vdd}
 venable enable 0 {vdd}
@@ -12,26 +13,17 @@ vlop lop 0 0
 vlon lon 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
-.option rshunt=1e12
 
 .control
 * The reference current is v(degen) over R_T. R_T's own mismatch is small beside the
 * core's, so v(degen) stands for the reference
 op
-* an op that ends with the core dead is taken again at two other gmin, as in the
-* headroom bench
-foreach conductance 1e-13 1e-11
-  if v(xdut.xbody.xbias.degen) lt 10e-3
-    option gmin = $conductance
-    op
-  end
-end
 
-* a dead core prints no figure
+* a dead core prints no figure, which fails the run
 let running = v(xdut.xbody.xbias.degen) gt 10e-3
 if running
   let degen_mv = 1000*v(xdut.xbody.xbias.degen)
-  let quad_ma = -1000*l.xdut.xbody.xlpkp.lpk#branch
+  let quad_ma = -1000*(l.xdut.xbody.xlpkp.lpk#branch + l.xdut.xbody.xlpkn.lpk#branch)
   let supply_ma = -1000*vdd#branch
   let if_cm_mv = 500*(v(ifp) + v(ifn))
   let if_offset_mv = 1000*(v(ifp) - v(ifn))
@@ -41,7 +33,7 @@ if running
   echo "if_cm_mv = $&if_cm_mv"
   echo "if_offset_mv = $&if_offset_mv"
 else
-  echo "bias dead: v(degen) under 10 mV after three operating points"
+  echo "bias dead: v(degen) under 10 mV"
 end
 .endc
 .end

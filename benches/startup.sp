@@ -20,9 +20,8 @@ xlo lop lon lo_port alo=0
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
-* forced start: gate_n at the loop's working point, start low. Nodesets on the other
-* lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
-.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
+* No nodeset. One on gate_n sent a -40 C mismatch seed to ngspice's transient fallback,
+* which landed dead; without it every op of the runs converged directly and running
 * zero-current state; with dead = 0 these are the nodes' values at vdd = 0 anyway.
 * vdd and the pins need theirs too: under uic an unset source node starts at 0 and its
 * step to vdd kicks gate_p 1.4 V above the supply through the mirror's gate capacitance
@@ -36,14 +35,14 @@ set saved = ( v(xdut.xbody.vg1) v(xdut.xbody.vg3) v(xdut.xbody.vg5) v(xdut.xbody
 save $saved
 op
 let degen_now = v(xdut.xbody.xbias.degen)*1e3
-set forced_mv = "$&degen_now"
+set op_mv = "$&degen_now"
 * kept in the const plot, which both transients see. An op that fell into the dead
-* state would make a dead run look started, so the forced point must hold 10 mV or
+* state would make a dead run look started, so the operating point must hold 10 mV or
 * more on R_T: the core runs 15 to 32 uA through about 4.4 kohm over the corners
 setplot const
-let degen_forced = $forced_mv*1e-3
-let forced_ok = degen_forced gt 10e-3
-let degen_op_mv = $forced_mv
+let degen_op = $op_mv*1e-3
+let op_ok = degen_op gt 10e-3
+let degen_op_mv = $op_mv
 echo "degen_op_mv = $&degen_op_mv"
 
 * run 0: supply ramp; run 1: dead start
@@ -77,7 +76,7 @@ foreach run 0 1
     let tout = tout + (tline - tout)*(tline gt tout)
   end
   * a dead, stuck or unreleased bias gets the run's length
-  let started = (abs(degen[last]/degen_forced - 1) lt 0.05)*forced_ok
+  let started = (abs(degen[last]/degen_op - 1) lt 0.05)*op_ok
   let released = hold[last] ge 0.55
   let valid = started*released
   let settle = (tout - tfrom)*(tout gt tfrom)*valid + tlen*(1 - valid)

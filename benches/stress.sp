@@ -24,8 +24,7 @@ xlo lop lon lo_port flo={flo}
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
-* forced start: gate_n at the loop's working point, start low. Nodesets on the other
-* lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
-.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
+* No nodeset. One on gate_n sent a -40 C mismatch seed to ngspice's transient fallback,
+* which landed dead; without it every op of the runs converged directly and running
 .options interp
 .tran {1/flo/steps} {tstop} 0 {1/flo/steps}

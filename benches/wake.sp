@@ -2,7 +2,7 @@
 .include benches/fixtures.sp
 .include spice/lasmira.sp
 
-* wake = 0: en high throughout, for the forced start; wake = 1: en low from the start, so
+* wake = 0: en high throughout, for the operating point; wake = 1: en low from the start, so
 * the lines are parked, rising in 1 ns at ten. The LO runs at the band's low end: the bias
 * does not depend on its frequency, and the run takes a third of the steps of 2.4 GHz
 .param flo=0.78e9 hl=1 wake=0 ten=50n tedge=1n tstop=2.6u
@@ -17,22 +17,21 @@ xlo lop lon lo_port flo={flo}
 xdut vdd 0 rfp rfn lop lon ifp ifn mode enable lasmira
 xbb ifp ifn bb_load
 
-* forced start: gate_n at the loop's working point, start low. Nodesets on the other
-* lines (degen, vbp, gate_p) made the op of the extracted bias fail more often
-.nodeset v(xdut.xbody.gate_n)=0.8 v(xdut.xbody.xbias.start)=0
+* No nodeset. One on gate_n sent a -40 C mismatch seed to ngspice's transient fallback,
+* which landed dead; without it every op of the runs converged directly and running
 .options interp
 
 .control
 set saved = ( v(xdut.xbody.vg1) v(xdut.xbody.vg3) v(xdut.xbody.vg5) v(xdut.xbody.vbp) v(xdut.xbody.vlo) v(ifp) v(ifn) v(xdut.xbody.xbias.degen) v(xdut.xbody.gate_n) v(xdut.xbody.xbias.start) )
 save $saved
-* forced start, as in the startup bench: 10 mV or more on R_T
+* operating point, as in the startup bench: 10 mV or more on R_T
 op
 let degen_now = v(xdut.xbody.xbias.degen)*1e3
-set forced_mv = "$&degen_now"
+set op_mv = "$&degen_now"
 setplot const
-let degen_forced = $forced_mv*1e-3
-let forced_ok = degen_forced gt 10e-3
-let degen_op_mv = $forced_mv
+let degen_op = $op_mv*1e-3
+let op_ok = degen_op gt 10e-3
+let degen_op_mv = $op_mv
 echo "degen_op_mv = $&degen_op_mv"
 
 alterparam wake=1
@@ -74,7 +73,7 @@ foreach name vg1 vg3 vg5 vbp vlo degen common
   let tout = tout + (tline - tout)*(tline gt tout)
 end
 * a dead, stuck or unreleased bias gets the run's length after the edge
-let started = (abs(degen[last]/degen_forced - 1) lt 0.05)*forced_ok
+let started = (abs(degen[last]/degen_op - 1) lt 0.05)*op_ok
 let released = hold[n-1] ge 0.55
 let valid = started*released
 let settle = (tout - ten)*(tout gt ten)*valid + (tstop - ten)*(1 - valid)

@@ -52,8 +52,8 @@ xs3p xdut.xbody.op xdut.xbody.vg3 xdut.xbody.xgm.v2p 0 shadow_n w=50 nf=10
 xs3n xdut.xbody.on xdut.xbody.vg3 xdut.xbody.xgm.v2n 0 shadow_n w=50 nf=10
 xs5p vdd xdut.xbody.vg5h xdut.xbody.xgm.v2p 0 shadow_n w=20 nf=4
 xs5n vdd xdut.xbody.vg5h xdut.xbody.xgm.v2n 0 shadow_n w=20 nf=4
-xs9ap xdut.xbody.xgm.v2p xdut.xbody.vbp vdd vdd shadow_p w=20 nf=2
-xs9an xdut.xbody.xgm.v2n xdut.xbody.vbp vdd vdd shadow_p w=20 nf=2
+xs9ap xdut.xbody.xgm.v2p xdut.xbody.vbp vdd vdd shadow_p w=40 nf=4
+xs9an xdut.xbody.xgm.v2n xdut.xbody.vbp vdd vdd shadow_p w=40 nf=4
 xs9bp xdut.xbody.xgm.v2p xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
 xs9bn xdut.xbody.xgm.v2n xdut.xbody.vbph vdd vdd shadow_p w=20 nf=2
 xsw1 ifp xdut.xbody.gp xdut.xbody.sp 0 shadow_n w=40 nf=8

@@ -264,3 +264,83 @@ Findings of the review of power-down, device stress and the whole core drawn
      - Faults check of ``signoff/lasmira.toml``: ``fault_startup_injector_gate``,
        ``fault_wake_start_held``, ``fault_load_rl_narrow`` (``fault_load_rl_long`` stays a
        listed miss, ``signoff/pending``)
+
+Findings of the review of bias accuracy and the IF common mode
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R36
+     - high
+     - Headroom under mismatch off typical: the six seeds read -2.2 mV at ss_cold (seed 4, HL)
+       and 23 mV at ff_hot (seed 1, LP) against 50 mV, because the IF common mode is M10's
+       current against the quad's and each is set by its own copy of the bias
+     - The IF common mode held by a loop on M10a's gates (cell ``lasmira_cmfb``), the bias and
+       its copies sized for matching; the loop's devices in the headroom bench through shadows
+     - Project row ``headroom_mismatch`` at tt, ss_cold and ff_hot, six seeds, both modes
+   * - R37
+     - medium
+     - 17 runs at -40 C took their op from ngspice's transient fallback, which left the bias's
+       hold node 8 mV over the supply and the start-up bench's forced op dead
+     - ``rshunt=1e11 klu gmin=1e-13`` in every configuration's ``[spice]`` options; the
+       nodeset on gate_n taken out of the startup, wake, modestep and stress benches, since it
+       sent one -40 C seed of ``startup_mismatch`` to the fallback, which landed dead
+     - No transient-fallback note in the whole CI run; the dead-state start stays proven by the
+       dead runs of ``startup`` and ``wake``; the seed's op before and after in the record
+       ``Operating points found directly``
+   * - R38
+     - high
+     - Over twelve seeds at tt the reference spread with a sigma of 6.8%, the quad's current
+       11.2%, the supply current 10.3% (about 19.5 mW at 3 sigma in HL), the IF common mode
+       65 mV
+     - A larger V_RT and bias units and mirror devices sized for matching, wider copies, and the
+       common-mode loop
+     - Project rows ``power_hl_mismatch`` and ``power_lp_mismatch`` (twelve seeds at tt); the
+       record ``Bias and IF levels over mismatch`` at tt, ss_cold and ff_hot, before and after
+   * - R39
+     - high
+     - A pair with its inputs at the IF level cannot reach M10a's gate voltage (0.32 V at
+       ss_cold and 1.62 V) with its devices saturated, and no PMOS pair can on pfet_01v8's
+       threshold
+     - An NMOS pair on the sensed level shifted to 4/5 of the IF level, its tail from a copy of
+       the bias, a PMOS mirror load whose output drives M10a's gates
+     - ``headroom_mismatch`` with the loop's pair, tail and load in the bench;
+       ``cm_loop_gain`` at every corner
+   * - R40
+     - high
+     - A loop inside ``lasmira_load`` would cancel half of the model fit's current step, so RL
+       and CL would read wrong and RL mismatch about 31 times too small
+     - The loop is its own cell, and the load is fitted with M10a's gates held at their
+       operating point. The model leaves the loop out and says so, so its IIP2 is conservative
+     - ``model_cg_error`` and ``iip2_model``; the faults check, where ``fault_load_rl_narrow``
+       is run again against the model's IIP2
+   * - R41
+     - medium
+     - The planned loop gain of 30 dB assumed M10a and M10b together. M10a alone into 300 ohm,
+       behind a level shift, gives less
+     - Pair at W/L 16 in weak inversion, mirror load, sense attenuation of 4/5 counted in the
+       loop's bench
+     - Project row ``cm_loop_gain``, 26 dB or more, every corner, both modes
+   * - R42
+     - medium
+     - A 60 MHz crossing leaves under 60 degrees at ss_hot, where the IF common-mode pole is
+       near 134 MHz and the sense node's pole costs 5 to 8 degrees more
+     - 0.65 pF from vdd to M10a's gates for a crossing near 20 MHz, and a 7 by 7 um MIM across each sense
+       string for the sense node's pole
+     - Project row ``cm_phase_margin`` on the whole mixer, every corner, both modes; the row of
+       ``signoff/lasmira_cmfb.toml`` on the drawn cell with the load and the 1 pF baseband input
+   * - R43
+     - medium
+     - A 1 GH and 1 F break at M10a's gates lets an ideal source drive their capacitance and
+       misreads the loop
+     - The ``cmloop`` bench breaks the loop in common mode between the IF nodes and the sense
+       resistors with sources at 0 V DC, so its op is the closed loop's own
+     - ``cmloop``'s op found directly at every corner; the closed loop's step at tt in the
+       record ``IF common-mode step``

@@ -809,5 +809,62 @@ case stress_netlist_refused {
     refused {no .ends} {stress::subcircuits [list $path]}
 }
 
+# Spread record (tools/spread_record.tcl)
+
+proc spread_runs {folder values {drop {}}} {
+    file delete -force $folder
+    foreach corner {tt ss_cold ff_hot} {
+        set seed 0
+        foreach value $values {
+            incr seed
+            file mkdir [file join $folder ${corner}_sample_$seed]
+            set channel [open [file join $folder ${corner}_sample_$seed run.log] w]
+            foreach name {degen_mv quad_ma supply_ma if_cm_mv if_offset_mv} {
+                if {$name ne $drop} {
+                    puts $channel "$name = $value"
+                }
+            }
+            close $channel
+        }
+    }
+}
+
+proc spread_record {before after} {
+    set record [file join $::build spread.rst]
+    file delete $record
+    exec tclsh [file join $::root tools spread_record.tcl] before $before after $after $record
+    set channel [open $record r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# six seeds at 100 and six at 110, in both orders: mean 105, sigma sqrt(300/11) = 5.22
+case spread_known_sigma {
+    set rising [concat [lrepeat 6 100] [lrepeat 6 110]]
+    set falling [concat [lrepeat 6 110] [lrepeat 6 100]]
+    spread_runs [file join $::build spread_rising] $rising
+    spread_runs [file join $::build spread_falling] $falling
+    set text [spread_record [file join $::build spread_rising] [file join $::build spread_falling]]
+    if {[regexp -all {100\.0 to 110\.0} $text] != 3 * 2 * 3} {
+        error "range 100.0 to 110.0 not in every reference and level row"
+    }
+    if {[regexp -all {5\.2 \(5\.0%\)} $text] != 3 * 2} {
+        error "reference sigma 5.2 (5.0%) not in every corner"
+    }
+}
+
+case spread_refused {
+    set values [lrepeat 12 100]
+    spread_runs [file join $::build spread_good] $values
+    spread_runs [file join $::build spread_short] [lrange $values 1 end]
+    refused {11 runs at tt} {spread_record [file join $::build spread_good] [file join $::build spread_short]}
+    spread_runs [file join $::build spread_missing] $values if_offset_mv
+    refused {no if_offset_mv} {spread_record [file join $::build spread_missing] [file join $::build spread_good]}
+    spread_runs [file join $::build spread_garbled] [lreplace $values 3 3 1..2]
+    refused {no degen_mv} {spread_record [file join $::build spread_good] [file join $::build spread_garbled]}
+    refused {0 runs at tt} {spread_record [file join $::build spread_good] [file join $::build spread_absent]}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > $missed}]

@@ -3,7 +3,7 @@ Bias and IF levels over mismatch
 
 Written by tools/spread_record.tcl from two signoff sim runs of the ``spread`` bench over
 twelve fixed mismatch seeds at each corner, HL, LO at rest (the switches at the LO
-crossing), every drawn cell extracted. Before: commit cd59f71 (six drawn cells, no common-mode loop). After: commit e4bd7e6 with the bench of this record (seven drawn cells).
+crossing), every drawn cell extracted. Before: commit cd59f71 (six drawn cells, no common-mode loop; the bench's probes moved up a level to that commit's top). After: commit b594a46 (seven drawn cells).
 The reference is v(degen), the quad current the sum of both sides, and sigma is the
 sample standard deviation, relative to the mean in parentheses.
 

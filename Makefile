@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := band cg iip3 s11 power startup loopgain headroom gmdc noise v2pole modestep
 
-.PHONY: all sim check signoff records crossings datasheet curves spectra clean
+.PHONY: all sim check signoff records crossings cmstep spread datasheet curves spectra clean
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -51,6 +51,19 @@ records: all
 
 crossings: all
 	tclsh tools/crossings.tcl
+
+# The IF common-mode loop's step at tt, written to doc/records/cm_step.rst
+cmstep: all
+	tclsh tools/cmstep_record.tcl
+
+# Bias and IF levels over twelve seeds at tt, ss_cold and ff_hot against an earlier run of the
+# spread bench (BEFORE, its folder of CORNER_sample_N runs), written to doc/records/spread.rst
+spread: all
+	@test -n "$(BEFORE)" || { echo "usage: make spread BEFORE=RUNS BEFORE_LABEL=TEXT"; exit 1; }
+	tclsh tools/variant.tcl -samples 12 spread spread tt,ss_cold,ff_hot signoff/lasmira.toml \
+	  '^name = "noise"$$' 'name = "spread"\ndeck = "benches/spread.sp"\nminutes = 1\n\n[[bench]]\nname = "noise"' > /dev/null
+	tclsh tools/spread_record.tcl "$(BEFORE_LABEL)" $(BEFORE) "commit $$(git rev-parse --short HEAD)" \
+	  build/variants/spread/build/signoff/lasmira.sim.spread/spec/spread
 
 # The model's IIP2 and IIP3 against LO frequency, written to doc/records/model_spectra.rst
 spectra: all

@@ -434,6 +434,80 @@ part of a ramp, before either device conducts. All six blocks are drawn (floorpl
      - It patched the schematic, which no simulation reads once the cell has its layout
      - It patches the layout script (``injector_gate``), and its build remakes the cell
 
+Bias accuracy and the IF common-mode loop
+-----------------------------------------
+
+Over twelve mismatch seeds the first drawn core moved its reference with a sigma of 6.8% at
+tt and its supply current 10.3%, and the IF common mode, set by M10's current against the
+quad's, 65 mV. Two changes hold it. The bias is sized for matching: K of 16 on 18 um^2 units
+(V_RT about 150 mV at tt against 95 mV), PMOS mirror sides of 80 um^2 at L 1, and wider
+copies (xm1r 12 um at M1's length, wider vg3 and vbp replicas). The IF
+common mode is held by a loop of its own, ``lasmira_cmfb``, on M10a's gates (vbpa), while
+M10b stays on vbph.
+
+The loop senses ifp and ifn through two 49 kohm strings and shifts the sensed level to 4/5
+of the IF level with a 98 kohm string to vss. Its reference is 2/3 of vdd less the drop of one
+bias unit through 4/3 of a resistor unit, so it follows the quad's current and RL over the
+corners. An NMOS pair at W/L 16 in weak inversion compares the two, its tail two bias units
+from a copy of the bleeder replica, and a PMOS mirror load drives vbpa. The dominant pole is
+0.65 pF from vdd to vbpa with M10a's gates, and a 7 by 7 um MIM across each sense string keeps
+the sense node's pole clear of the crossing. In power-down vbpa and the mirror go to vdd, the
+bias line to vss and both strings open.
+
+With every cell extracted (``signoff sim`` on b594a46) the loop reads 42.0 dB at tt with a
+crossing at 20.6 MHz and 66.7 degrees, and a 5 mV step where the loop is broken overshoots
+3.7%, the 66.4 degrees of a two-pole loop (record IF common-mode step). headroom_mismatch
+reads 60.3 mV at worst (ss_cold, HL, seed 2). Over twelve seeds at tt the reference now
+moves 1.5%, the supply current 4.0% and the IF common mode 17.3 mV (record Bias and IF levels
+over mismatch). The IF offset is untouched by the loop, 7.7 mV sigma at tt, since it comes
+from the switches and RL. The quad's current follows the reference within 3.6% at tt and 4.7%
+at ss_cold, more than the 3% planned for each copy, and the supply current moves 5.0% at
+ss_cold. Both stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The loop's tail left saturation at ss_hot and at ff_hot on 1.62 V, 0.12 V short, with
+       the sense shifted to 8/11 of the IF level
+     - The tail sits one pair Vgs under the sensed level, and the pair's drains, as low as
+       vbpa, need it 0.13 V under them
+     - Sense at 4/5 of the IF level, pair at W/L 16 for a lower Vgs
+   * - At ff_cold in HL the loop railed with vbpa at vdd and M10a off
+     - M10b at 60 um on vbph gave more than the IF needed there, so the loop had nothing left
+       to control
+     - M10b 20 um, M10a 100 um, so M10a keeps current at every corner
+   * - The redrawn load failed LVS with M10b at two fingers
+     - Its row is narrower than the span of the two IF trunks, so its drain bands stopped
+       short of them
+     - The drain bands reach both trunks whatever the row's width
+   * - The loop's margin was 15 degrees short at the crossing with only the pair's gates on
+       the sense node
+     - 72 fF on sense put its pole near 90 MHz
+     - A 7 by 7 um MIM across each sense string
+   * - startup_mismatch read 4 us (the run's length) at tt, -40 C, 1.62 V on seed 3, once the
+       loop was in
+     - The op fell to ngspice's transient fallback and landed dead (degen -0.014 mV); the
+       nodeset on gate_n at 0.8 V was what sent it there, and other values of it or other
+       solver options only moved the failure to another seed
+     - The nodeset is out of the startup, wake, modestep and stress benches: every op of
+       those runs then converged directly and running, 1.35 us at worst over the twelve seeds
+   * - The first draw of lasmira_cmfb failed LVS with vdd split in two
+     - The vdd metal4 lane stopped at the n-ring's drop, short of xcc's top plate
+     - The lane runs on into that connector
+   * - The same draw failed DRC on capm.11 and capm.2b_a
+     - The ifp and ifn via3 sat 0.8 um above the IF caps, and the vdd vertical ran close to
+       xcc's plate
+     - The via3 1.6 um above the caps, xcc raised 0.5 um
+   * - Extracted, the cell's margin fell from 63.5 to 61.6 degrees at ss_cold
+     - 4.2 fF between sense and ref, most of it from their adjacent metal4 lanes, and the
+       mirror's wiring
+     - Sense lane moved away from ref (0.1 degree back); the rest is in the pair's own gate
+       lines, and the row (60 degrees) holds
+
 Run times
 ---------
 

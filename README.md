@@ -26,6 +26,7 @@ IF sources off), and an enable pin powers the IP down to leakage.
            |           [ bias: cascode constant-gm, start-up, replicas ]    | RL, CL, | |
            |              -> vg1 vg3 vg5 vbp vlo                            | M10a/b  | |
            |                                                                +---------+ |
+           |           [ cmfb: IF level sensed, pair on a reference ] -- vbpa --^       |
  mode, en -+---------->[ mode: NAND, pd inverter, gate switches ] -> vg1h vg5h vbph, pd |
            +------------------------------------------------------------------------+
 ```
@@ -35,13 +36,14 @@ IF sources off), and an enable pin powers the IP down to leakage.
 | lasmira_gm | spice/lasmira_gm.sp, layout/lasmira_gm.tcl | input common-gate pair M1a/M1b, cascodes M3, aux M5, bleeders M9a/M9b |
 | lasmira_quad | spice/lasmira_quad.sp, layout/lasmira_quad.tcl | four nfet_01v8 switches |
 | lasmira_lo_ac | spice/lasmira_lo_ac.sp, layout/lasmira_lo_ac.tcl | LO couplers and gate resistors |
-| lasmira_load | spice/lasmira_load.sp, layout/lasmira_load.tcl | RL of 325 ohm, PMOS IF current sources M10a/M10b and CL of 2 pF a side |
+| lasmira_load | spice/lasmira_load.sp, layout/lasmira_load.tcl | RL of 325 ohm, PMOS IF current sources M10a (gates on vbpa) and M10b (on vbph), CL of 2 pF a side |
+| lasmira_cmfb | spice/lasmira_cmfb.sp, layout/lasmira_cmfb.tcl | IF common-mode loop: sense strings and level shift, tracking reference, NMOS pair with mirror load driving vbpa, 0.65 pF compensation |
 | lasmira_bias | spice/lasmira_bias.sp, layout/lasmira_bias.tcl | cascode constant-gm core with start-up, replica lines, power-down switches, vlo hold |
 | lasmira_mode | spice/lasmira_mode.sp, layout/lasmira_mode.tcl | mode NAND, pd inverter, gate switches, weak pull-downs on both pins |
 | lasmira_lpk | spice/lasmira_lpk.sp | lumped peaking inductor, Q of 10 at 2.4 GHz (not a kit device, outside the drawn core) |
 | lasmira | spice/lasmira.sp | top level and the wire loads between blocks, estimated from a floorplan (doc/records/floorplan.rst) |
 
-All six blocks of the core are drawn; the top level's wiring is not.
+All seven blocks of the core are drawn; the top level's wiring is not.
 
 ## Ports
 
@@ -133,7 +135,8 @@ device generators and the matching it needs:
 | lasmira_quad | one row a switch pair with shared source strips; IF nets cross-coupled between the rows | 16.4 by 18.6 |
 | lasmira_lo_ac | couplers and gate resistors mirrored gp against gn, equal wire from lop and lon | 58.4 by 49.4 |
 | lasmira_load | RL p and n interdigitated with end dummies; M10a and M10b common-centroid with dummies; CL mirrored | 75.3 by 49.9 |
-| lasmira_bias | the K array and its unit in one common-centroid row (K K unit K K) with dummies; the PMOS mirror, its cascodes and every line's mirror device in one row at L 0.5; R_T between dummy resistors | 101.6 by 86.3 |
+| lasmira_cmfb | sense, shift and reference strings interdigitated in one res_high_po array with end dummies; the pair ABBA with dummies; bias units and the mirror load in rows with dummies, PMOS in n-wells with n-tap rings | 45.8 by 71.0 |
+| lasmira_bias | the K array and its unit in one common-centroid row (eight K units, the unit, eight K units) with dummies; the PMOS mirror, its cascodes and every line's mirror device in one row at L 1; R_T between dummy resistors | 133.9 by 131.7 |
 | lasmira_mode | the pass switches in n-wells of their own, tied to the lines they pass | 47.7 by 44.8 |
 
 Each has guard rings and ties, every port and every inner net that a bench reads labelled on
@@ -145,9 +148,9 @@ by `tools/layout_png.py` from the built GDS.
 |---|---|---|
 | ![lasmira_gm](doc/img/lasmira_gm.png) | ![lasmira_quad](doc/img/lasmira_quad.png) | ![lasmira_lo_ac](doc/img/lasmira_lo_ac.png) |
 
-| lasmira_load | lasmira_bias | lasmira_mode |
-|---|---|---|
-| ![lasmira_load](doc/img/lasmira_load.png) | ![lasmira_bias](doc/img/lasmira_bias.png) | ![lasmira_mode](doc/img/lasmira_mode.png) |
+| lasmira_load | lasmira_cmfb | lasmira_bias | lasmira_mode |
+|---|---|---|---|
+| ![lasmira_load](doc/img/lasmira_load.png) | ![lasmira_cmfb](doc/img/lasmira_cmfb.png) | ![lasmira_bias](doc/img/lasmira_bias.png) | ![lasmira_mode](doc/img/lasmira_mode.png) |
 
 ## Use
 
@@ -160,11 +163,13 @@ failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the six drawn cells into `build/layout/` and the model into `build/model/` |
+| `make` | builds the seven drawn cells into `build/layout/` and the model into `build/model/` |
 | `make sim` | runs every bench at the typical corner and prints its rows |
-| `make test` | runs the tests of the intermodulation extractor, the model's fit and two-tone run, the loopgain break, the kit size check, the headroom bench's shadow devices, the datasheet table and the stress command, ending `N passed, N failed` |
+| `make test` | runs the tests of the intermodulation extractor, the model's fit and two-tone run, the loopgain break, the kit size check, the headroom bench's shadow devices, the datasheet table, the stress command and the spread record, ending `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
 | `make records` | one-off runs written to `doc/records/` (M5 on and off at every corner, source impedance, settling) |
+| `make cmstep` | the IF common-mode loop's step at tt against its margin, written to `doc/records/cm_step.rst` |
+| `make spread BEFORE=RUNS BEFORE_LABEL=TEXT` | the bias and IF levels over twelve seeds at tt, ss_cold and ff_hot against an earlier run, written to `doc/records/spread.rst` |
 | `make crossings` | the short benches at the crossings of the supply, temperature and process ranges, written to `doc/records/crossings.rst` |
 | `make spectra` | the model's IIP2 against LO frequency for the twelve seeds, written to `doc/records/model_spectra.rst` |
 | `make curves VALUES=PATH` | the datasheet's curves into `doc/img/`, from fresh runs and a sign-off's `values.csv` |

@@ -866,5 +866,52 @@ case spread_refused {
     refused {0 runs at tt} {spread_record [file join $::build spread_good] [file join $::build spread_absent]}
 }
 
+# Rows record (tools/rows_record.tcl)
+
+proc rows_csv {name lines} {
+    set path [file join $::build $name.csv]
+    set channel [open $path w]
+    puts $channel "row,where,value,unit,netlist\n[join $lines \n]"
+    close $channel
+    return $path
+}
+
+proc rows_record {bias_old bias_new {sheet {}}} {
+    if {$sheet eq {}} {
+        set sheet [file join $::root doc datasheet.rst]
+    }
+    set record [file join $::build rows.rst]
+    file delete $record
+    set load [rows_csv load {{if_pole,tt,150,MHz,layout}}]
+    set cmfb [rows_csv cmfb {{cm_phase_margin,tt hl=0,65,deg,layout}}]
+    exec tclsh [file join $::root tools rows_record.tcl] $sheet old $sheet new \
+        $bias_old $bias_new $load $load $cmfb $record
+    set channel [open $record r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# startup is at most: the larger of two runs at a corner, in either order
+case rows_worst_both_orders {
+    set rising [rows_csv rising {{startup,tt temp=-40,0.5,us,layout} {startup,tt temp=85,1.5,us,layout} {startup,ss_cold,0.9,us,layout}}]
+    set falling [rows_csv falling {{startup,tt temp=-40,1.5,us,layout} {startup,tt temp=85,0.5,us,layout} {startup,ss_cold,0.9,us,layout}}]
+    set text [rows_record $rising $falling]
+    if {![regexp {lasmira_bias\n     - startup\n     - at most 2 us\n     - 1.5\n     - 1.5\n     - 0.9\n     - 0.9} $text]} {
+        error "bias startup row is not 1.5, 1.5, 0.9, 0.9"
+    }
+}
+
+case rows_refused {
+    set good [rows_csv good {{startup,tt,0.5,us,layout}}]
+    set garbled [rows_csv garbled {{startup,tt,half,us,layout}}]
+    refused {is 'half'} {rows_record $good $garbled}
+    set sheet [file join $::build no_table.rst]
+    set channel [open $sheet w]
+    puts $channel "Datasheet\n=========\n"
+    close $channel
+    refused {no results table} {rows_record $good $good $sheet}
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > $missed}]

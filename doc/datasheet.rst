@@ -6,8 +6,8 @@ receiver of a multi-band IoT radio. A common-gate transconductor turns the RF po
 current, and an auxiliary common-gate device (M5) at the input device's drain cancels the cubic
 term of the current that reaches the Gilbert quad (derivative superposition). PMOS bleeders at
 the transconductor and current sources at the IF keep the quad's current high and the load's drop
-low. A resistive load drives the baseband input. A cascode constant-gm bias with start-up devices
-sets every current, and a mode pin turns the auxiliary path and part of the input and bleeders off
+low. A resistive load drives the baseband input, and a common-mode loop on the IF current sources
+holds its DC level. A cascode constant-gm bias with start-up devices sets every current, and a mode pin turns the auxiliary path and part of the input and bleeders off
 for low power. An enable pin powers the whole IP down to leakage.
 
 Block diagram
@@ -26,13 +26,15 @@ Block diagram
                |           [ bias: cascode constant-gm, start-up, replicas ]    | RL, CL, | |
                |              -> vg1 vg3 vg5 vbp vlo                            | M10a/b  | |
                |                                                                +---------+ |
+               |           [ cmfb: IF level sensed, pair on a reference ] -- vbpa --^       |
      mode, en -+---------->[ mode: NAND, pd inverter, gate switches ] -> vg1h vg5h vbph, pd |
                +------------------------------------------------------------------------+
 
-All six blocks of the core (gm, quad, lo_ac, load, bias, mode) are drawn. The peaking inductor
-(lpk) is a lumped model with a Q of 10 at 2.4 GHz and is not part of the drawn core. The top
-level's wiring is not drawn: the wire loads between blocks are estimated from a floorplan of the
-six cells (``doc/records/floorplan.rst``).
+All seven blocks of the core (gm, quad, lo_ac, load, cmfb, bias, mode) are drawn. The peaking
+inductor (lpk) is a lumped model with a Q of 10 at 2.4 GHz and is not part of the drawn core. The
+top level's wiring is not drawn: the wire loads between blocks are estimated from a floorplan of
+the first six cells (``doc/records/floorplan.rst``), and the wires from cmfb to the IF nodes and
+to vbpa carry no load yet.
 
 Ports
 -----
@@ -55,7 +57,8 @@ Ports
      - AC-coupled inside (2 pF and a gate resistor to vlo a side)
    * - ifp, ifn
      - baseband out
-     - DC at vdd less the load's drop (about 0.49 V at tt); drives a high-impedance baseband input
+     - DC held by the common-mode loop at about 0.83 vdd less a bias-tracking drop (1.17 V at
+       tt); drives a high-impedance baseband input
    * - mode
      - CMOS in
      - 1 for high-linearity mode, 0 for low-power mode; a weak pull-down makes an open pin
@@ -88,7 +91,7 @@ Operating conditions
    * - high-linearity mode (mode = 1)
      - every device on; the binding rows are in this mode unless they say otherwise
    * - low-power mode (mode = 0)
-     - M1b, M5, M9b and M10b off; three quarters of the bleeder and of the IF sources stay on
+     - M1b, M5, M9b and M10b off; the common-mode loop sets M10a for the IF level
    * - power-down (en = 0)
      - every bias line parked with its devices off, low-power mode forced, the mode pin's
        pull-down off; leakage only, with the LO running
@@ -388,12 +391,54 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
 Pin currents, from the same run: at tt, en high draws 5.7 uA through its pull-down, and the
 mode pin 5.7 uA when high (HL) and under 2 pA when low; the power rows count both (bench
 power). In power-down the supply draws 3.5 nA at tt and 98 nA at ff_hot, and each pin under 5 pA
-(bench pdcurrent, LO running, mode pin high and low).
+(bench pdcurrent, LO running, mode pin high and low). The other benches put 10 pA/V from every node to ground
+(``rshunt``) so that every operating point converges directly; pdcurrent takes it out again
+(1e30 ohm) and runs at ngspice's default gmin, so the power-down current holds none of it.
 
 The crossings outside the locked corners were run with ``make crossings`` on commit c7b016d,
 all six blocks extracted. One misses the headroom row: slow transistors at 85 C and 1.62 V with
 low poly resistance, where M3 keeps -16 mV in low-power mode and -6 mV in high-linearity mode
 (design notes, section Crossings). It stands in the pending list of the sign-off.
+
+IF common mode and offset
+-------------------------
+
+The IF level is held by the loop in lasmira_cmfb, which senses the mean of ifp and ifn and
+drives M10a's gates. Its gain and phase margin at every corner, both modes, are the rows
+cm_loop_gain and cm_phase_margin above (bench cmloop, loop broken in common mode between the IF
+nodes and the sense resistors). At tt a 5 mV step at the break overshoots 3.7% and settles to 1%
+in 34 ns, as a two-pole loop with 66 degrees of margin would (record IF common-mode step,
+``signoff sim`` on b594a46, every cell extracted).
+
+Over twelve fixed mismatch seeds (bench spread, HL, LO at rest, every cell extracted, the same
+commit; record Bias and IF levels over mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IF common mode, range (mV)
+     - sigma (mV)
+     - IF offset, range (mV)
+     - sigma (mV)
+   * - tt
+     - 1141.8 to 1205.5
+     - 17.3
+     - -9.2 to 17.7
+     - 7.7
+   * - ss_cold
+     - 1053.1 to 1117.4
+     - 17.3
+     - -8.6 to 21.2
+     - 8.9
+   * - ff_hot
+     - 1217.5 to 1282.7
+     - 17.8
+     - -8.5 to 11.5
+     - 5.6
+
+Without the loop the IF common mode spread with a sigma of 65 mV at tt. The offset comes from
+the switches and RL, which the loop does not touch.
 
 Model
 -----
@@ -407,7 +452,10 @@ section Model, give the benches. Its ports are those of the mixer less the mode 
 high-linearity mode): rfp, rfn, lop, lon, ifp, ifn, vdd, vss. Its conversion gain at tt is 0.55
 dB over the transistors' (row model_cg_error). It leaves out the RF frequency dependence and the
 switch pairs' drain conductance while both switches conduct; its IIP3, in the record of the
-model's spectra, is far above the mixer's and is not quoted as the mixer's.
+model's spectra, is far above the mixer's and is not quoted as the mixer's. The model leaves the IF
+common-mode loop out. Its load is fitted with M10a's gates held at their operating point, and
+without the loop the common-mode current that RL mismatch turns differential is not taken away,
+so the model's IIP2 is conservative.
 
 Curves
 ------
@@ -455,11 +503,17 @@ The layouts, drawn by tools/layout_png.py from the built GDS:
      - .. image:: img/lasmira_quad.png
      - .. image:: img/lasmira_lo_ac.png
    * - lasmira_load (75.3 by 49.9 um)
-     - lasmira_bias (101.6 by 86.3 um)
-     - lasmira_mode (47.7 by 44.8 um)
+     - lasmira_cmfb (45.8 by 71.0 um)
+     - lasmira_bias (133.9 by 131.7 um)
    * - .. image:: img/lasmira_load.png
+     - .. image:: img/lasmira_cmfb.png
      - .. image:: img/lasmira_bias.png
-     - .. image:: img/lasmira_mode.png
+   * - lasmira_mode (47.7 by 44.8 um)
+     -
+     -
+   * - .. image:: img/lasmira_mode.png
+     -
+     -
 
 Not measured
 ------------
@@ -468,8 +522,9 @@ Not measured
   IIP3 come from transients, S11 from a small-signal analysis with the LO held, and the noise
   figure is an estimate from .noise with the switches held.
 - No inductance was extracted. The peaking inductor is a lumped model with a Q of 10.
-- The six blocks are extracted with capacitance only, and the top level's wiring is not drawn:
-  the wires between blocks are loads estimated from a floorplan.
+- The seven blocks are extracted with capacitance only, and the top level's wiring is not drawn:
+  the wires between the first six blocks are loads estimated from a floorplan, and cmfb's wires
+  to the IF nodes and vbpa carry no load.
 - The kit's transistor models are valid to 1.95 V on |Vgs|, |Vds| and |Vgd| (SkyWater PDK
   documentation, Device Details, 1.8V NMOS FET), while the specification's top supply is 1.98 V.
   Devices that span the whole rail there (in the mode block and the power-down switches) sit

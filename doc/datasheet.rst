@@ -445,14 +445,15 @@ Model
 
 ``model/lasmira.va`` (Verilog-A, compiled with OpenVAF) is a behavioural model of the mixer for
 the long spectra and IIP2. A side, it holds the input conductance, the signal current into the
-quad as a cubic in the source EMF, a tanh commutation a switch pair with its offset, and the IF
-node's resistance and capacitance. ``model/run.tcl`` fits it at each corner and mismatch seed from
-DC benches of the transistors (the gm and quad extracted) and then runs it; the design notes,
+quad as a cubic in the source EMF, a tanh commutation a switch pair with its offset, the pair's
+drain conductance between the IF nodes while both switches conduct, and the IF node's resistance
+and capacitance. ``model/run.tcl`` fits it at each corner and mismatch seed from
+DC benches of the transistors (every drawn cell extracted) and then runs it; the design notes,
 section Model, give the benches. Its ports are those of the mixer less the mode pin (it models
-high-linearity mode): rfp, rfn, lop, lon, ifp, ifn, vdd, vss. Its conversion gain at tt is 0.55
-dB over the transistors' (row model_cg_error). It leaves out the RF frequency dependence and the
-switch pairs' drain conductance while both switches conduct; its IIP3, in the record of the
-model's spectra, is far above the mixer's and is not quoted as the mixer's. The model leaves the IF
+high-linearity mode): rfp, rfn, lop, lon, ifp, ifn, vdd, vss. Its conversion gain against the
+transistors' at tt is the row model_cg_error above. It leaves out the RF frequency dependence.
+Its IIP3, in the record of the model's spectra, is far above the mixer's and is not quoted as the
+mixer's. The model leaves the IF
 common-mode loop out. Its load is fitted with M10a's gates held at their operating point, and
 without the loop the common-mode current that RL mismatch turns differential is not taken away,
 so the model's IIP2 is conservative.

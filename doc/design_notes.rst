@@ -247,8 +247,9 @@ Model
 
 ``model/lasmira.va`` holds, a side, the input conductance, the signal current into the quad as
 gm1 e + gm2 e^2 + gm3 e^3 against the source EMF e (recovered from the pin voltage as
-v (1 + 50 gin)), a commutation tanh((V(lop, lon) - vos)/vs) a switch pair, and the IF node's
-resistance and capacitance. ``model/run.tcl`` fits it at each corner and seed from three DC
+v (1 + 50 gin)), a commutation tanh((V(lop, lon) - vos)/vs) a switch pair, the pair's drain
+conductance gq between ifp and ifn weighted by 1 - tanh^2 while both switches conduct, and the
+IF node's resistance and capacitance. ``model/run.tcl`` fits it at each corner and seed from three DC
 benches run with that corner's header and cells (gm and quad extracted):
 
 .. list-table::
@@ -262,7 +263,8 @@ benches run with that corner's header and cells (gm and quad extracted):
        fit of degree five, so the fifth order does not bias gm3; also the operating point
    * - ``model/quad_offset.sp``
      - the quad alone at the operating point's gate bias, IF voltage and current, gate difference
-       swept over +-300 mV; vos where a pair's currents are equal, vs from the slope there
+       swept over +-300 mV; vos where a pair's currents are equal, vs from the slope there, and
+       gq from the same sweep with the pair's drains 10 mV apart
    * - ``model/load.sp``
      - the load alone with M10 at its operating point; the resistance is the slope between two
        currents 0.2 mA apart about the quad's current, and CL the admittance at 20 MHz (R21)
@@ -270,8 +272,17 @@ benches run with that corner's header and cells (gm and quad extracted):
 At tt and 1.8 V (``signoff sim signoff/lasmira.toml model_agree --corner tt``, commit a582b99)
 the fit gives gm1 = -9.15 mS, gm2 = -0.33 mS/V, gm3 = 0.48 mS/V^2, 30.0 ohm at the input, vs =
 232 mV and 299.7 ohm at the IF. The model's conversion gain at 2.4 GHz is 12.65 dB against the
-transistors' 12.10 dB, 0.55 dB over. What the model leaves out is the pairs' drain conductance
-while both switches conduct, which loads the IF near each crossing of the LO.
+transistors' 12.10 dB, 0.55 dB over, without the pairs' drain conductance.
+
+With the loop drawn (CI run of 5a0c271) the model read 1.03 dB over the transistors at tt
+(12.90 against 11.88 dB), past the 1 dB row. The loop itself costs the transistors nothing (a
+run with vbpa held by a source read the same gain), and the IF level moved the gain by 0.1 dB
+at most between 1.10 and 1.31 V. The model's RL had risen to 311 ohm with the narrower M10,
+while the drain conductance of the pairs near each LO crossing, 1.06 mS a pair at tt, loaded
+the transistors' IF and not the model's. With gq in the model (``signoff sim
+signoff/lasmira.toml model_agree --corner tt`` on the commit that added it) the fit gives gm1 =
+-9.14 mS, gm2 = -0.23 mS/V, gm3 = 0.53 mS/V^2, 30.5 ohm at the input, vs = 236 mV, gq = 1.06
+mS and 311.2 ohm at the IF, and the model's gain is 12.33 dB, 0.45 dB over.
 
 The model's IIP2 (``model_iip2``, twelve seeds at tt and 1.62 V, the CI run of dcbdad5) is +58.8
 dBm at its worst seed and up to +87 dBm. The IM2 at 3 MHz comes from gm2's common-mode current,
@@ -464,6 +475,11 @@ from the switches and RL. The quad's current follows the reference within 3.6% a
 at ss_cold, more than the 3% planned for each copy, and the supply current moves 5.0% at
 ss_cold. Both stand in the pending list.
 
+The model leaves the loop out (its load is fitted with M10a's gates held), so the RL narrow
+fault still fails the model's IIP2: +37.5 dBm at seed 7 against +40 dBm in the faults run of
+b594a46. RL 10% long stays a listed miss at +56.7 dBm. On the loop the real mixer's IIP2 would
+be higher than the model's.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -507,6 +523,15 @@ ss_cold. Both stand in the pending list.
        mirror's wiring
      - Sense lane moved away from ref (0.1 degree back); the rest is in the pair's own gate
        lines, and the row (60 degrees) holds
+   * - model_cg_error read 1.03 dB at tt in the CI run of 5a0c271, against 1 dB
+     - The model left out the switch pairs' drain conductance near each LO crossing, and its
+       RL rose with M10b at 20 um
+     - The pair's conductance fitted from the quad alone and put between the IF nodes in the
+       model: 0.45 dB (section Model)
+   * - In the faults run of b594a46 three model_iip2 runs passed their 7 minutes
+     - The fit's transconductor sweep runs on the whole top, which the loop made larger; one
+       run took 163 s on an idle core, and the faults ran beside other work
+     - model_agree and model_iip2 at 10 minutes
 
 Run times
 ---------

@@ -209,3 +209,37 @@ proc fit::switch_pair {path} {
     }
     return [dict create vos $offset vs [expr {$total / $slope}]]
 }
+
+# Drain conductance of a switch pair where both switches conduct: the growth of the pair's
+# current difference with the drain difference delta, at the gate difference of equal
+# currents (offset, from fit::switch_pair)
+proc fit::pair_conductance {path shifted delta offset} {
+    set base [fit::read_table $path {vd i_plus i_minus} 11]
+    set moved [fit::read_table $shifted {vd i_plus i_minus} 11]
+    set vd [dict get $base vd]
+    fit::check_sweep $path $vd
+    if {[dict get $moved vd] ne $vd} {
+        error "$shifted: gate sweep differs from $path"
+    }
+    if {$delta <= 0} {
+        error "drain difference $delta is not positive"
+    }
+    set step [expr {[lindex $vd 1] - [lindex $vd 0]}]
+    set k [expr {int(floor(($offset - [lindex $vd 0]) / $step))}]
+    if {$k < 0 || $k >= [llength $vd] - 1} {
+        error "$path: offset $offset V is outside the sweep"
+    }
+    set conductance {}
+    foreach index [list $k [expr {$k + 1}]] {
+        set before [expr {[lindex [dict get $base i_plus] $index] - [lindex [dict get $base i_minus] $index]}]
+        set after [expr {[lindex [dict get $moved i_plus] $index] - [lindex [dict get $moved i_minus] $index]}]
+        lappend conductance [expr {($after - $before) / $delta}]
+    }
+    set fraction [expr {($offset - [lindex $vd $k]) / $step}]
+    lassign $conductance low high
+    set g [expr {$low + $fraction * ($high - $low)}]
+    if {$g < 0} {
+        error "$shifted: the pair's drain conductance is negative ($g S)"
+    }
+    return $g
+}

@@ -30,6 +30,9 @@ module lasmira(rfp, rfn, lop, lon, ifp, ifn, vdd, vss);
     parameter real vs_p = 0.05 from (0:inf);
     parameter real vos_n = 0;
     parameter real vs_n = 0.05 from (0:inf);
+    // drain conductance of a pair between its two drains while both switches conduct
+    parameter real gq_p = 0 from [0:inf);
+    parameter real gq_n = 0 from [0:inf);
 
     // load a side
     parameter real rl_p = 325 from (0:inf);
@@ -57,6 +60,11 @@ module lasmira(rfp, rfn, lop, lon, ifp, ifn, vdd, vss);
         // quad currents drawn from the IF nodes
         I(ifp, vss) <+ i_p * (1 + t_p) / 2 + i_n * (1 - t_n) / 2;
         I(ifn, vss) <+ i_p * (1 - t_p) / 2 + i_n * (1 + t_n) / 2;
+
+        // Near each LO crossing a pair joins its drains through two switches in series, whose
+        // common source is held by the transconductor's current: half the fitted conductance,
+        // weighted by how far both conduct
+        I(ifp, ifn) <+ (gq_p * (1 - t_p * t_p) + gq_n * (1 - t_n * t_n)) / 2 * V(ifp, ifn);
 
         // load. The IF common-mode loop is left out: it would take most of the common-mode
         // current that RL mismatch turns differential, so the IIP2 here is conservative.

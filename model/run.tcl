@@ -100,13 +100,16 @@ proc fit_model {} {
     }
 
     # switch pairs, at the operating point's gate bias, IF voltage and current
-    ngspice quad_offset [concat $common [list [format ".param vlo_dc=%.6g vif_dc=%.6g itail=%.6g" \
-        [dict get $point vlo_dc] [dict get $point vif_dc] $itail] \
+    set delta 10e-3
+    ngspice quad_offset [concat $common [list [format ".param vlo_dc=%.6g vif_dc=%.6g itail=%.6g delta=%.6g" \
+        [dict get $point vlo_dc] [dict get $point vif_dc] $itail $delta] \
         [include [file join $::root model quad_offset.sp]]]]
     foreach side {p n} {
         set pair [fit::switch_pair [file join $::folder pair_$side.txt]]
         dict set card vos_$side [dict get $pair vos]
         dict set card vs_$side [dict get $pair vs]
+        dict set card gq_$side [fit::pair_conductance [file join $::folder pair_$side.txt] \
+            [file join $::folder pair_${side}_delta.txt] $delta [dict get $pair vos]]
     }
 
     return [dict merge $card [fit_load $common [dict get $point vbpa_dc] [dict get $point vbph_dc] $itail]]
@@ -148,6 +151,7 @@ proc print_card {card} {
         puts [format "rin_%s_ohm = %.5g" $side [expr {1 / [dict get $card gin_$side]}]]
         puts [format "vos_%s_mv = %.5g" $side [expr {1e3 * [dict get $card vos_$side]}]]
         puts [format "vs_%s_mv = %.5g" $side [expr {1e3 * [dict get $card vs_$side]}]]
+        puts [format "gq_%s_ms = %.5g" $side [expr {1e3 * [dict get $card gq_$side]}]]
         puts [format "rl_%s_ohm = %.5g" $side [dict get $card rl_$side]]
     }
 }

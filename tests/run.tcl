@@ -642,6 +642,31 @@ case model_garbled_sweep {
 # switching. IM2 at 3 MHz is gm2 a^2 into both IF nodes, made differential by RL's mismatch;
 # the 10 MHz tone is gm1 a c1 / 2 a side, c1 the LO's first harmonic of tanh. RL swapped
 # must read the same.
+# Pair conductance: the difference current grows by g (1 - t^2) delta with the drain
+# difference; offsets of both signs, and a swapped pair of tables gives a negative g
+case model_known_pair_conductance {
+    foreach {vos g} {7e-3 1.2e-3 -4e-3 0.4e-3} {
+        set base {}
+        set moved {}
+        for {set k -150} {$k <= 150} {incr k} {
+            set vd [expr {$k * 0.002}]
+            set t [expr {tanh(($vd - $vos) / 0.2)}]
+            set shift [expr {$g * (1 - $t * $t) * 10e-3 / 2}]
+            lappend base [list $vd [expr {1.4e-3 * (1 + $t)}] [expr {1.4e-3 * (1 - $t)}]]
+            lappend moved [list $vd [expr {1.4e-3 * (1 + $t) + $shift}] [expr {1.4e-3 * (1 - $t) - $shift}]]
+        }
+        set path [file join $build model_pair_base.txt]
+        set shifted [file join $build model_pair_moved.txt]
+        write_table $path {vd i_plus i_minus} $base
+        write_table $shifted {vd i_plus i_minus} $moved
+        relative "g at vos $vos" [fit::pair_conductance $path $shifted 10e-3 $vos] $g 2e-3
+        refused {negative} {fit::pair_conductance $shifted $path 10e-3 $vos}
+    }
+    refused {outside the sweep} {fit::pair_conductance $path $shifted 10e-3 0.5}
+    refused {not positive} {fit::pair_conductance $path $shifted 0 $vos}
+    refused {missing|no such|cannot|couldn't} {fit::pair_conductance $path [file join $build absent.txt] 10e-3 $vos}
+}
+
 case model_known_iip2 {
     set ::folder [file join $build model_iip2]
     file delete -force $::folder

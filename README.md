@@ -179,7 +179,8 @@ failed stands in `signoff/pending`.
 
 `model/lasmira.va` is a Verilog-A model of the mixer in high-linearity mode, compiled with OpenVAF:
 a side, the input conductance, the signal current into the quad as a cubic in the source EMF, a
-tanh commutation a switch pair with its offset, and the IF node's resistance and capacitance.
+tanh commutation a switch pair with its offset and its drain conductance while both switches
+conduct, and the IF node's resistance and capacitance.
 `model/run.tcl`, the command of the benches `model_agree` and `model_iip2`, fits it to the
 transistors of each corner and mismatch seed from three DC benches (`model/gm_sweep.sp`,
 `model/quad_offset.sp`, `model/load.sp`) and then runs it. It carries IIP2 and the long spectra;

@@ -10,7 +10,8 @@ xlpkp op sp lasmira_lpk
 xlpkn on sn lasmira_lpk
 xquad sp sn gp gn ifp ifn 0 lasmira_quad
 xlo lop lon gp gn vlo 0 lasmira_lo_ac
-xload ifp ifn vbp vbph vdd 0 lasmira_load
+xload ifp ifn vbpa vbph vdd 0 lasmira_load
+xcmfb ifp ifn vbpa vbp enable pd vdd 0 lasmira_cmfb
 xbias vdd 0 enable pd gate_n gate_n vg1 vg3 vg5 vbp vlo lasmira_bias
 xmode mode enable vg1 vg5 vbp vg1h vg5h vbph pd vdd 0 lasmira_mode
 

@@ -64,11 +64,11 @@ proc figure_source {bench netlist drawn decks} {
         set held [lsort -unique [lmap {match cell} \
             [regexp -all -inline -line {\m(lasmira\w*)\s*$} $deck] {set cell}]]
     }
-    # the top holds every drawn cell and lasmira_lpk, which is not drawn
+    # the top and its body hold every drawn cell and lasmira_lpk, which is not drawn
     set rest 0
     set used {}
     foreach cell $drawn {
-        if {$cell in $held || "lasmira" in $held} {
+        if {$cell in $held || "lasmira" in $held || "lasmira_body" in $held} {
             lappend used [string map {lasmira_ {}} $cell]
         }
     }

@@ -531,7 +531,8 @@ be higher than the model's.
    * - In the faults run of b594a46 three model_iip2 runs passed their 7 minutes
      - The fit's transconductor sweep runs on the whole top, which the loop made larger; one
        run took 163 s on an idle core, and the faults ran beside other work
-     - model_agree and model_iip2 at 10 minutes
+     - Every bench's time-out about three times its longest run in the CI run of 4c454ab:
+       model_iip2 19 minutes (378 s), model_agree 7, iip3 15, wake and modestep 11
 
 Run times
 ---------

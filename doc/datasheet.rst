@@ -100,15 +100,15 @@ Results
 -------
 
 The limits are the specification's, and the rows from headroom on are the project's own. Rows
-ending in ``_lp`` are in low-power mode, the headroom, v2_pole and mode_settle rows cover both
-modes, and the others are in high-linearity mode. The six drawn blocks are extracted from their
-layouts (capacitance only) in every bench that holds them.
+ending in ``_lp`` are in low-power mode, the headroom, v2_pole, cm_loop_gain, cm_phase_margin
+and mode_settle rows cover both modes, and the others are in high-linearity mode. The seven drawn
+blocks are extracted from their layouts (capacitance only) in every bench that holds them.
 
 .. results: written by tools/datasheet_table.tcl
 
 Written by tools/datasheet_table.tcl (``make datasheet``) from the spec/values.csv of
 ``signoff run signoff/lasmira.toml``, as ``.ci/run`` ran it on a clean clone of commit
-31fd2b4 on 2026-12-24 (CI wall time 2234 s). Each figure is the worst at that corner over the
+2174aff on 2026-12-25 (CI wall time 2855 s). Each figure is the worst at that corner over the
 row's points and mismatch seeds. A dash (—) marks a corner where the row does not run.
 
 .. list-table::
@@ -124,228 +124,260 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
      - from
    * - function_tt
      - at least 5 dB
-     - 12.1
+     - 11.9
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - cg_0g9_hl
      - at least 5 dB
-     - 12.2
+     - 12.0
      - 13.1
-     - 12.4
-     - 11.4
-     - 8.60
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 12.3
+     - 11.0
+     - 8.13
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - cg_2g4_hl
      - at least 5 dB
+     - 11.9
+     - 12.9
      - 12.1
-     - 13.0
-     - 12.2
-     - 11.3
-     - 8.47
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 11.0
+     - 7.92
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - cg_0g9_lp
      - at least 5 dB
-     - 12.6
-     - 13.2
-     - 12.6
-     - 11.9
-     - 9.35
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 12.4
+     - 13.1
+     - 12.5
+     - 11.8
+     - 9.32
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - cg_2g4_lp
      - at least 5 dB
-     - 12.4
+     - 12.2
      - 12.9
      - 12.2
-     - 11.8
-     - 9.07
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 11.7
+     - 9.02
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - iip3_hl
      - at least 0 dBm
-     - 7.38
-     - 3.94
-     - 4.26
-     - 7.35
-     - 11.0
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 6.31
+     - 4.56
+     - 3.36
+     - 8.55
+     - 6.13
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - iip3_mismatch
      - at least 0 dBm
-     - 5.80 (worst of 6 seeds)
+     - 5.91 (worst of 6 seeds)
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - iip3_tt_stretch
      - at least 6 dBm (stretch)
-     - 7.38
+     - 6.31
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - iip2_model
      - at least 40 dBm
-     - 68.6 (worst of 12 seeds)
+     - 73.2 (worst of 12 seeds)
      - —
      - —
      - —
      - —
-     - model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - model, fitted to extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - s11_hl
      - at most -7 dB
-     - -11.9
-     - -13.4
-     - -14.4
+     - -12.2
+     - -13.5
+     - -14.8
      - -10.4
-     - -12.5
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - -13.0
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - power_hl
      - at most 19 mW
-     - 15.1
+     - 15.9
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - power_lp
      - at most 15 mW
-     - 11.6
+     - 12.5
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - startup
      - at most 2 us
-     - 0.922 (worst of 4 points)
-     - 1.14 (worst of 4 points)
-     - 1.14 (worst of 4 points)
-     - 0.744 (worst of 4 points)
-     - 0.744 (worst of 4 points)
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 1.28 (worst of 4 points)
+     - 1.60 (worst of 4 points)
+     - 1.60 (worst of 4 points)
+     - 1.08 (worst of 4 points)
+     - 1.08 (worst of 4 points)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - startup_mismatch
      - at most 2 us
-     - 0.991 (worst of 12 seeds)
+     - 1.32 (worst of 12 seeds)
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - bias_loop_gain
      - at most 0.8 V/V
-     - 0.604
-     - 0.572
-     - 0.613
-     - 0.591
-     - 0.635
+     - 0.460
+     - 0.431
+     - 0.452
+     - 0.460
+     - 0.492
      - extracted bias
    * - model_cg_error
      - at most 1 dB
-     - 0.595
+     - 0.450
      - —
      - —
      - —
      - —
-     - model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - model, fitted to extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - nf_dsb_estimate
      - at most 14 dB (stretch)
-     - 8.92
+     - 8.39
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - headroom
      - at least 50 mV
-     - 127 (worst of 2 points)
-     - 68.9 (worst of 2 points)
-     - 87.3 (worst of 2 points)
-     - 133 (worst of 2 points)
-     - 128 (worst of 2 points)
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 105 (worst of 2 points)
+     - 82.2 (worst of 2 points)
+     - 76.1 (worst of 2 points)
+     - 155 (worst of 2 points)
+     - 109 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - headroom_mismatch
      - at least 50 mV
-     - 58.4 (worst of 2 points by 6 seeds)
+     - 82.4 (worst of 2 points by 6 seeds)
+     - 60.3 (worst of 2 points by 6 seeds)
+     - —
+     - —
+     - 97.4 (worst of 2 points by 6 seeds)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
+   * - power_hl_mismatch
+     - at most 19 mW
+     - 17.0 (worst of 12 seeds)
      - —
      - —
      - —
      - —
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
+   * - power_lp_mismatch
+     - at most 15 mW
+     - 13.3 (worst of 12 seeds)
+     - —
+     - —
+     - —
+     - —
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - aux_cubic_null
      - at least 6 dB
-     - 18.7
-     - 13.4
-     - 18.4
-     - 13.3
-     - 10.4
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 17.9
+     - 9.75
+     - 14.6
+     - 22.4
+     - 12.0
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - v2_pole
      - at least 10 GHz
-     - 14.0 (worst of 2 points)
-     - 12.1 (worst of 2 points)
-     - 10.9 (worst of 2 points)
+     - 13.9 (worst of 2 points)
+     - 12.2 (worst of 2 points)
+     - 10.8 (worst of 2 points)
      - 18.9 (worst of 2 points)
-     - 15.0 (worst of 2 points)
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 14.6 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - cg_2g4_hl_ff_hot_low_supply
      - at least 5 dB
      - —
      - —
      - —
      - —
-     - 7.94
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 7.68
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - iip3_ff_hot_low_supply
      - at least 0 dBm
      - —
      - —
      - —
      - —
-     - 9.98
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 7.36
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - headroom_ff_hot_low_supply
      - at least 50 mV
      - —
      - —
      - —
      - —
-     - 58.7 (worst of 2 points)
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 54.6 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - pd_current
      - at most 1 uA
-     - 0.00346 (worst of 2 points)
-     - 0.00569 (worst of 2 points)
-     - 0.00289 (worst of 2 points)
-     - 0.00366 (worst of 2 points)
-     - 0.0977 (worst of 2 points)
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 0.00333 (worst of 2 points)
+     - 0.00571 (worst of 2 points)
+     - 0.00294 (worst of 2 points)
+     - 0.00389 (worst of 2 points)
+     - 0.0985 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - wake
      - at most 2 us
-     - 0.500
-     - 1.13
-     - 0.701
-     - 0.375
-     - 0.318
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 0.719
+     - 1.65
+     - 0.985
+     - 0.551
+     - 0.462
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - stress_excess
      - at most 20 mV
-     - 0.670
-     - 0.970
-     - 0.550
-     - 1.13
-     - 2.02
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 4.21
+     - 3.11
+     - 4.22
+     - 3.71
+     - 2.11
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
+   * - cm_loop_gain
+     - at least 26 dB
+     - 42.0 (worst of 2 points)
+     - 38.2 (worst of 2 points)
+     - 41.2 (worst of 2 points)
+     - 39.4 (worst of 2 points)
+     - 41.4 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
+   * - cm_phase_margin
+     - at least 60 deg
+     - 66.6 (worst of 2 points)
+     - 70.0 (worst of 2 points)
+     - 68.0 (worst of 2 points)
+     - 69.7 (worst of 2 points)
+     - 66.4 (worst of 2 points)
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
    * - mode_settle
      - at most 1 us
-     - 0.111
-     - 0.194
-     - 0.125
-     - 0.101
-     - 0.0932
-     - extracted gm, quad, lo_ac, load, bias and mode, the rest schematic
+     - 0.0637
+     - 0.172
+     - 0.0709
+     - 0.0690
+     - 0.0532
+     - extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic
 
 .. end of results
 
@@ -360,7 +392,7 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
    * - lasmira_gm
      - v2 pole
      - at least 10 GHz
-     - 15.0 GHz
+     - 14.7 GHz
      - ss_hot
    * - lasmira_quad
      - capacitance at sp (the schematic's 54.5 fF plus 50 fF)
@@ -375,12 +407,17 @@ row's points and mismatch seeds. A dash (—) marks a corner where the row does 
    * - lasmira_load
      - IF pole with the 1 pF baseband input
      - at least 100 MHz
-     - 142 MHz
+     - 139 MHz
      - ss_hot
+   * - lasmira_cmfb
+     - common-mode loop's phase margin with lasmira_load and the 1 pF baseband input
+     - at least 60 deg
+     - 61.6 deg
+     - ss_cold, LP
    * - lasmira_bias
      - start-up after a 1 us supply ramp
      - at most 2 us
-     - 0.94 us
+     - 1.24 us
      - ss_cold
    * - lasmira_mode
      - mode step on its lines' loads
@@ -396,7 +433,7 @@ power). In power-down the supply draws 3.5 nA at tt and 98 nA at ff_hot, and eac
 (1e30 ohm) and runs at ngspice's default gmin, so the power-down current holds none of it.
 
 The crossings outside the locked corners were run with ``make crossings`` on commit c7b016d,
-all six blocks extracted. One misses the headroom row: slow transistors at 85 C and 1.62 V with
+before the common-mode loop, all six blocks of that commit extracted. One misses the headroom row: slow transistors at 85 C and 1.62 V with
 low poly resistance, where M3 keeps -16 mV in low-power mode and -6 mV in high-linearity mode
 (design notes, section Crossings). It stands in the pending list of the sign-off.
 

@@ -471,14 +471,14 @@ crossing at 20.6 MHz and 66.7 degrees, and a 5 mV step where the loop is broken 
 reads 60.3 mV at worst (ss_cold, HL, seed 2). Over twelve seeds at tt the reference now
 moves 1.5%, the supply current 4.0% and the IF common mode 17.3 mV (record Bias and IF levels
 over mismatch). The IF offset is untouched by the loop, 7.7 mV sigma at tt, since it comes
-from the switches and RL. The quad's current follows the reference within 3.6% at tt and 4.7%
-at ss_cold, more than the 3% planned for each copy, and the supply current moves 5.0% at
-ss_cold. Both stand in the pending list.
+from the switches and RL. The quad's current over the reference spreads with a sigma of 3.6%
+at tt and 4.7% at ss_cold, more than the 3% planned for each copy, and the supply current
+5.0% at ss_cold. Both stand in the pending list.
 
 The model leaves the loop out (its load is fitted with M10a's gates held), so the RL narrow
-fault still fails the model's IIP2: +37.5 dBm at seed 7 against +40 dBm in the faults run of
-b594a46. RL 10% long stays a listed miss at +56.7 dBm. On the loop the real mixer's IIP2 would
-be higher than the model's.
+fault still fails the model's IIP2: +37.5 dBm at its worst seed against +40 dBm in the CI run
+of 2174aff. RL 10% long stays a listed miss at +56.7 dBm. With the loop, the mixer's own IIP2 is
+expected above the model's.
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +547,9 @@ cells' own configurations under 15 s each. ``.ci/run`` on a clean clone of 82db8
 HOME took 2341 s, and on 31fd2b4 2234 s (rows 1498 s, faults 638 s), against the 30 minutes that the specification's CI aims at and the 15 minutes
 of the project's goal; the goal stands in the pending list (``ci_wall_time``, attempts in the record CI wall time). The first clean-clone
 run with the six blocks extracted (29cd083) took 2062 s. iip3's twelve runs are a third of the
-rows' time.
+rows' time. With the loop drawn, the clean-clone CI of 2174aff took 2855 s (rows 1482 s, faults
+1281 s); the faults doubled, since each RL fault runs the model's twelve seeds on the larger top
+(record CI wall time).
 
 Noise estimate
 --------------

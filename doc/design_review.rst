@@ -284,7 +284,8 @@ Findings of the review of bias accuracy and the IF common mode
        current against the quad's and each is set by its own copy of the bias
      - The IF common mode held by a loop on M10a's gates (cell ``lasmira_cmfb``), the bias and
        its copies sized for matching; the loop's devices in the headroom bench through shadows
-     - Project row ``headroom_mismatch`` at tt, ss_cold and ff_hot, six seeds, both modes
+     - Project row ``headroom_mismatch`` at tt, ss_cold and ff_hot, six seeds, both modes:
+       60.3 mV at worst (ss_cold, HL) in the CI run of 2174aff
    * - R37
      - medium
      - 17 runs at -40 C took their op from ngspice's transient fallback, which left the bias's
@@ -302,8 +303,10 @@ Findings of the review of bias accuracy and the IF common mode
        65 mV
      - A larger V_RT and bias units and mirror devices sized for matching, wider copies, and the
        common-mode loop
-     - Project rows ``power_hl_mismatch`` and ``power_lp_mismatch`` (twelve seeds at tt); the
-       record ``Bias and IF levels over mismatch`` at tt, ss_cold and ff_hot, before and after
+     - Project rows ``power_hl_mismatch`` and ``power_lp_mismatch`` (twelve seeds at tt, 17.0
+       and 13.3 mW at worst in the CI run of 2174aff); the record ``Bias and IF levels over
+       mismatch`` at tt, ss_cold and ff_hot, before and after. The copies' own 3% is not met
+       yet (``bias_copy_match`` in the pending list)
    * - R39
      - high
      - A pair with its inputs at the IF level cannot reach M10a's gate voltage (0.32 V at
@@ -319,23 +322,26 @@ Findings of the review of bias accuracy and the IF common mode
        and CL would read wrong and RL mismatch about 31 times too small
      - The loop is its own cell, and the load is fitted with M10a's gates held at their
        operating point. The model leaves the loop out and says so, so its IIP2 is conservative
-     - ``model_cg_error`` and ``iip2_model``; the faults check, where ``fault_load_rl_narrow``
-       is run again against the model's IIP2
+     - ``model_cg_error`` (0.45 dB, with the pairs' drain conductance added to the model) and
+       ``iip2_model`` (+73.2 dBm at worst); the faults check, where ``fault_load_rl_narrow``
+       still fails the model's IIP2 (+37.5 dBm), all in the CI run of 2174aff
    * - R41
      - medium
      - The planned loop gain of 30 dB assumed M10a and M10b together. M10a alone into 300 ohm,
        behind a level shift, gives less
      - Pair at W/L 16 in weak inversion, mirror load, sense attenuation of 4/5 counted in the
        loop's bench
-     - Project row ``cm_loop_gain``, 26 dB or more, every corner, both modes
+     - Project row ``cm_loop_gain``, 26 dB or more, every corner, both modes: 38.2 dB at worst
+       (ss_cold, HL) in the CI run of 2174aff
    * - R42
      - medium
      - A 60 MHz crossing leaves under 60 degrees at ss_hot, where the IF common-mode pole is
        near 134 MHz and the sense node's pole costs 5 to 8 degrees more
      - 0.65 pF from vdd to M10a's gates for a crossing near 20 MHz, and a 7 by 7 um MIM across each sense
        string for the sense node's pole
-     - Project row ``cm_phase_margin`` on the whole mixer, every corner, both modes; the row of
-       ``signoff/lasmira_cmfb.toml`` on the drawn cell with the load and the 1 pF baseband input
+     - Project row ``cm_phase_margin`` on the whole mixer, every corner, both modes (66.4
+       degrees at worst); the row of ``signoff/lasmira_cmfb.toml`` on the drawn cell with the
+       load and the 1 pF baseband input (61.6 degrees at ss_cold), both in the CI run of 2174aff
    * - R43
      - medium
      - A 1 GH and 1 F break at M10a's gates lets an ideal source drive their capacitance and

@@ -144,7 +144,8 @@ puts $channel [string repeat = [string length $title]]
 puts $channel ""
 puts $channel "Written by tools/rows_record.tcl. Old: $old_label. New: $new_label. Each figure is"
 puts $channel "the worst at that corner over the row's points and mismatch seeds; a dash marks a corner"
-puts $channel "where the row does not run, and lasmira_cmfb is new."
+puts $channel "where the row does not run, and lasmira_cmfb is new. Every drawn cell is extracted"
+puts $channel "(lasmira_lpk lumped), and the rows model_cg_error and iip2_model come from the model."
 puts $channel ""
 puts $channel [join $lines \n]
 close $channel

@@ -2,7 +2,8 @@ CI wall time
 ============
 
 The project's goal is ``.ci/run`` in 15 minutes or less on 8 cores; the specification's CI aims
-at 30 minutes. Runs on a clean clone with an empty HOME, with all six blocks extracted:
+at 30 minutes, and CI must end within 120 minutes on a machine with 2 cores. Runs on a clean
+clone with an empty HOME, every drawn block extracted (six blocks, seven from 2174aff):
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,72 @@ at 30 minutes. Runs on a clean clone with an empty HOME, with all six blocks ext
      - 2234
      - 1498
      - 638
+   * - 2174aff
+     - 2855
+     - 1482
+     - 1281
 
-Where the time goes, from the run folders of 82db8c3 (first to last file of each run, one
+Where the time goes in the run of 2174aff, from its run folders (first to last file of each
+run, one thread a run), in core-seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - core-seconds
+   * - iip3
+     - 12
+     - 3,095
+   * - model_iip2
+     - 12
+     - 1,900
+   * - stress
+     - 5
+     - 1,397
+   * - modestep
+     - 5
+     - 1,051
+   * - wake
+     - 5
+     - 918
+   * - cg
+     - 21
+     - 915
+   * - power
+     - 26
+     - 750
+   * - pdcurrent
+     - 10
+     - 460
+   * - startup
+     - 32
+     - 347
+   * - headroom
+     - 48
+     - 270
+   * - band
+     - 1
+     - 121
+   * - model_agree
+     - 1
+     - 95
+   * - gmdc, cmloop, loopgain, v2pole, s11, noise
+     - 36
+     - 112
+   * - rows, in all
+     - 214
+     - 11,430
+   * - faults: load_rl_narrow, load_rl_long, wake_start_held, startup_injector_gate
+     - 49
+     - 2,417, 1,987, 997, 254 (5,655 in all)
+
+The faults took 1,281 s of wall time, twice as long as before: each RL fault runs model_iip2's
+twelve seeds, whose fit now sweeps the whole top with the loop in. On 2 cores the runs alone
+(about 17,100 core-seconds) would take about 8,550 s, past the 120 minutes, before the builds,
+the tests and the cells' own configurations (under 60 s in all here).
+
+Where the time went, from the run folders of 82db8c3 (first to last file of each run, one
 thread a run): iip3 3,934 s over 12 runs (two 250 ns transients at a 6.1 ps step each), stress
 1,724 s over 5, cg 1,510 s over 21, wake 1,181 s over 5, modestep 1,161 s over 5, model_iip2
 781 s over 12, pdcurrent 673 s over 10, startup 392 s over 32, the rest under 250 s each; about

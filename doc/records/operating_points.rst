@@ -41,8 +41,11 @@ Other nodeset values on gate_n (0.70, 0.82, 0.90 V) fell back on the same seed, 
 and 0.85 V did not. With the nodeset at 0.8 V, gmin stepping and source stepping failed even
 with itl1 at 1000, gminsteps 50 and srcsteps 50. Without any nodeset every op converged without
 the fallback, and running, in every run of startup (20 corner points and twelve seeds), wake,
-modestep and stress at every corner, and in every row's run of the CI run of 5a0c271, whose
-logs hold no "Transient op" line.
+modestep and stress at every corner, and in every run of the rows and the cells' own
+configurations in the CI run of 2174aff, whose logs hold no "Transient op" line and whose report
+has no transient-fallback note. Six runs of two planted faults did fall back there (five of
+startup under ``fault_startup_injector_gate``, one of wake under ``fault_wake_start_held``).
+Those faults break the start-up on purpose, and both are caught.
 
 The dead state is still proven to start by the dead runs of the startup and wake benches,
 which begin from it by .ic, and an op that ends dead still fails its row (10 mV or more on

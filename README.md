@@ -67,8 +67,8 @@ All seven blocks of the core are drawn; the top level's wiring is not.
 The [datasheet](doc/datasheet.rst) gives every row at each corner, with curves and the layouts.
 
 The table below is written by `tools/results_table.tcl` from the `spec/values.csv` of the
-`signoff run signoff/lasmira.toml` that `.ci/run` made on a clean clone of commit 31fd2b4
-(2026-12-24; the whole CI took 2234 s on 8 cores). All six blocks of the core are simulated as
+`signoff run signoff/lasmira.toml` that `.ci/run` made on a clean clone of commit 2174aff
+(2026-12-25; the whole CI took 2855 s on 8 cores). All seven blocks of the core are simulated as
 extracted from their layouts (capacitance only) wherever a bench holds them; the peaking
 inductor lasmira_lpk is a lumped schematic, and the last column says which. The model's rows
 come from the Verilog-A model, fitted in each run to those cells. The value is the worst over
@@ -78,34 +78,38 @@ measured stand in `signoff/pending` with the reason.
 <!-- results: written by tools/results_table.tcl -->
 | row | limit | value | unit | where | from |
 |---|---|---|---|---|---|
-| function_tt | at least 5 | 12.09 | dB | tt | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| cg_0g9_hl | at least 5 | 8.596 | dB | ff_hot frf=900000000.0 hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| cg_2g4_hl | at least 5 | 8.467 | dB | ff_hot frf=2400000000.0 hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| cg_0g9_lp | at least 5 | 9.352 | dB | ff_hot frf=900000000.0 hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| cg_2g4_lp | at least 5 | 9.071 | dB | ff_hot frf=2400000000.0 hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| iip3_hl | at least 0 | 3.937 | dBm | ss_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| iip3_mismatch | at least 0 | 5.797 | dBm | tt sample 4 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| iip3_tt_stretch | at least 6 (stretch) | 7.379 | dBm | tt | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| iip2_model | at least 40 | 68.63 | dBm | tt vdd=1.62 sample 8 | model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| s11_hl | at most -7 | -10.4 | dB | ff_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| power_hl | at most 19 | 15.09 | mW | tt hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| power_lp | at most 15 | 11.6 | mW | tt hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| startup | at most 2 | 1.141 | us | ss_cold temp=-40 vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| startup_mismatch | at most 2 | 0.9911 | us | tt temp=-40 vdd=1.62 sample 12 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| bias_loop_gain | at most 0.8 | 0.6348 | V/V | ff_hot | extracted bias |
-| model_cg_error | at most 1 | 0.5952 | dB | tt | model, fitted to extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| nf_dsb_estimate | at most 14 (stretch) | 8.92 | dB | tt | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| headroom | at least 50 | 68.88 | mV | ss_cold hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| headroom_mismatch | at least 50 | 58.36 | mV | tt hl=1 sample 4 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| aux_cubic_null | at least 6 | 10.4 | dB | ff_hot hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| v2_pole | at least 10 | 10.92 | GHz | ss_hot hl=0 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| cg_2g4_hl_ff_hot_low_supply | at least 5 | 7.94 | dB | ff_hot frf=2400000000.0 hl=1 vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| iip3_ff_hot_low_supply | at least 0 | 9.98 | dBm | ff_hot vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| headroom_ff_hot_low_supply | at least 50 | 58.71 | mV | ff_hot hl=0 vdd=1.62 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| pd_current | at most 1 | 0.09772 | uA | ff_hot hl=1 | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| wake | at most 2 | 1.126 | us | ss_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| stress_excess | at most 20 | 2.02 | mV | ff_hot | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
-| mode_settle | at most 1 | 0.1937 | us | ss_cold | extracted gm, quad, lo_ac, load, bias and mode, the rest schematic |
+| function_tt | at least 5 | 11.86 | dB | tt | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| cg_0g9_hl | at least 5 | 8.131 | dB | ff_hot frf=900000000.0 hl=1 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| cg_2g4_hl | at least 5 | 7.925 | dB | ff_hot frf=2400000000.0 hl=1 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| cg_0g9_lp | at least 5 | 9.317 | dB | ff_hot frf=900000000.0 hl=0 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| cg_2g4_lp | at least 5 | 9.02 | dB | ff_hot frf=2400000000.0 hl=0 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| iip3_hl | at least 0 | 3.364 | dBm | ss_hot | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| iip3_mismatch | at least 0 | 5.907 | dBm | tt sample 6 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| iip3_tt_stretch | at least 6 (stretch) | 6.315 | dBm | tt | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| iip2_model | at least 40 | 73.24 | dBm | tt vdd=1.62 sample 7 | model, fitted to extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| s11_hl | at most -7 | -10.45 | dB | ff_cold | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| power_hl | at most 19 | 15.9 | mW | tt hl=1 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| power_lp | at most 15 | 12.47 | mW | tt hl=0 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| startup | at most 2 | 1.599 | us | ss_cold temp=-40 vdd=1.62 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| startup_mismatch | at most 2 | 1.321 | us | tt temp=-40 vdd=1.62 sample 11 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| bias_loop_gain | at most 0.8 | 0.4918 | V/V | ff_hot | extracted bias |
+| model_cg_error | at most 1 | 0.4501 | dB | tt | model, fitted to extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| nf_dsb_estimate | at most 14 (stretch) | 8.394 | dB | tt | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| headroom | at least 50 | 76.12 | mV | ss_hot hl=1 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| headroom_mismatch | at least 50 | 60.28 | mV | ss_cold hl=1 sample 2 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| power_hl_mismatch | at most 19 | 16.99 | mW | tt hl=1 sample 12 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| power_lp_mismatch | at most 15 | 13.31 | mW | tt hl=0 sample 12 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| aux_cubic_null | at least 6 | 9.746 | dB | ss_cold hl=1 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| v2_pole | at least 10 | 10.81 | GHz | ss_hot hl=0 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| cg_2g4_hl_ff_hot_low_supply | at least 5 | 7.682 | dB | ff_hot frf=2400000000.0 hl=1 vdd=1.62 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| iip3_ff_hot_low_supply | at least 0 | 7.364 | dBm | ff_hot vdd=1.62 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| headroom_ff_hot_low_supply | at least 50 | 54.63 | mV | ff_hot hl=0 vdd=1.62 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| pd_current | at most 1 | 0.09851 | uA | ff_hot hl=1 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| wake | at most 2 | 1.654 | us | ss_cold | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| stress_excess | at most 20 | 4.22 | mV | ss_hot | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| cm_loop_gain | at least 26 | 38.22 | dB | ss_cold hl=1 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| cm_phase_margin | at least 60 | 66.4 | deg | ff_hot hl=0 | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
+| mode_settle | at most 1 | 0.172 | us | ss_cold | extracted gm, quad, lo_ac, load, cmfb, bias and mode, the rest schematic |
 <!-- end of results -->
 
 Each drawn cell's own configuration (`signoff/CELL.toml`) signs it off alone, extracted, with
@@ -113,11 +117,12 @@ DRC, LVS and one row that extraction can move; from the same run, the worst of i
 
 | cell | row | limit | worst | corner |
 |---|---|---|---|---|
-| lasmira_gm | v2 pole | at least 10 GHz | 15.0 GHz | ss_hot |
+| lasmira_gm | v2 pole | at least 10 GHz | 14.7 GHz | ss_hot |
 | lasmira_quad | capacitance at sp (the schematic's 54.5 fF plus 50 fF) | at most 104.5 fF | 71.2 fF | ss_hot |
 | lasmira_lo_ac | gate swing a side into the quad's gates, 0.8 and 2.5 GHz | at least 0.5 V | 0.617 V | ff_cold, 2.5 GHz |
-| lasmira_load | IF pole with the 1 pF baseband input | at least 100 MHz | 142 MHz | ss_hot |
-| lasmira_bias | start-up after a 1 us supply ramp | at most 2 us | 0.94 us | ss_cold |
+| lasmira_load | IF pole with the 1 pF baseband input | at least 100 MHz | 139 MHz | ss_hot |
+| lasmira_cmfb | common-mode loop's phase margin with lasmira_load and the 1 pF baseband input | at least 60 deg | 61.6 deg | ss_cold, LP |
+| lasmira_bias | start-up after a 1 us supply ramp | at most 2 us | 1.24 us | ss_cold |
 | lasmira_mode | mode step on its lines' loads | at most 1 us | 0.23 us | ss_cold |
 
 One crossing outside the locked corners misses the headroom row (slow, 85 C, 1.62 V with low

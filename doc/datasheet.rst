@@ -563,7 +563,7 @@ Not measured
 - The seven blocks are extracted with capacitance only, and the top level's wiring is not drawn:
   the wires between the first six blocks are loads estimated from a floorplan, and cmfb's wires
   to the IF nodes and vbpa carry no load.
-- The kit's transistor models are valid to 1.95 V on |Vgs|, |Vds| and |Vgd| (SkyWater PDK
+- The kit's transistor models are valid to 1.95 V in the magnitude of Vgs, Vds and Vgd (SkyWater PDK
   documentation, Device Details, 1.8V NMOS FET), while the specification's top supply is 1.98 V.
   Devices that span the whole rail there (in the mode block and the power-down switches) sit
   1.5% past that domain; the stress row holds every device within 20 mV of the supply.

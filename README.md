@@ -170,7 +170,7 @@ failed stands in `signoff/pending`.
 |---|---|
 | `make` | builds the seven drawn cells into `build/layout/` and the model into `build/model/` |
 | `make sim` | runs every bench at the typical corner and prints its rows |
-| `make test` | runs the tests of the intermodulation extractor, the model's fit and two-tone run, the loopgain break, the kit size check, the headroom bench's shadow devices, the datasheet table, the stress command and the spread record, ending `N passed, N failed` |
+| `make test` | runs the tests of the intermodulation extractor, the model's fit and two-tone run, the loopgain break, the kit size check, the headroom bench's shadow devices, the datasheet table, the stress command, and the spread and rows records, ending `N passed, N failed` |
 | `make check` | `make test`, then `signoff run` on every configuration in `signoff/` |
 | `make records` | one-off runs written to `doc/records/` (M5 on and off at every corner, source impedance, settling) |
 | `make cmstep` | the IF common-mode loop's step at tt against its margin, written to `doc/records/cm_step.rst` |

@@ -28,6 +28,10 @@ clone with an empty HOME, every drawn block extracted (six blocks, seven from 21
      - 2855
      - 1482
      - 1281
+   * - 401a2d6
+     - 3263
+     - 1748
+     - 1401
 
 Where the time goes in the run of 2174aff, from its run folders (first to last file of each
 run, one thread a run), in core-seconds:
@@ -88,6 +92,14 @@ The faults took 1,281 s of wall time, twice as long as before: each RL fault run
 twelve seeds, whose fit now sweeps the whole top with the loop in. On 2 cores the runs alone
 (about 17,100 core-seconds) would take about 8,550 s, past the 120 minutes, before the builds,
 the tests and the cells' own configurations (under 60 s in all here).
+
+The run of 401a2d6, on the same benches and netlists, took 13,409 core-seconds for the rows
+(iip3 3,505, model_iip2 1,931, stress 1,621, modestep 1,192, cg 1,148, wake 1,142, power 1,031,
+pdcurrent 732, startup 366, headroom 336, band 144, model_agree 125, the rest 136) and 6,231
+for the faults (load_rl_narrow 2,651, load_rl_long 2,165, wake_start_held 1,110,
+startup_injector_gate 305), about 17% more than 2174aff on an otherwise idle machine.
+Against its longest runs the time-outs of stress, modestep, cg and iip3 are 2.4 to 2.8 times,
+under the three times aimed at.
 
 Where the time went, from the run folders of 82db8c3 (first to last file of each run, one
 thread a run): iip3 3,934 s over 12 runs (two 250 ns transients at a 6.1 ps step each), stress
